@@ -1,0 +1,100 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jerboa import build_primitives
+
+ROOT = Path(__file__).resolve().parent.parent
+HDL_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+ENVIRONMENT = os.environ | {"PYTHONPATH": str(ROOT)}
+
+
+# Hdl21 lives in its own environment, without pytest, so the netlists are written by a child run.
+def hdl(code):
+    assert HDL_PYTHON.exists(), f"{HDL_PYTHON} is missing; the Hdl21 environment is needed"
+    result = subprocess.run([str(HDL_PYTHON), "-c", code], cwd=ROOT, env=ENVIRONMENT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def netlist(call):
+    return hdl(f"import sys, hdl21 as h\nfrom jerboa.hdl.pair import pair\nfrom jerboa.hdl.mirror import mirror\n"
+               f"h.netlist({call}, sys.stdout, fmt='spice')")
+
+
+def instances(text):
+    """(name, nets, model) of every instance, from the netlister's one-line-per-part layout."""
+    found = []
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"^x\S+$", line):
+            nets = lines[index + 1].lstrip("+").split()
+            model = lines[index + 2].lstrip("+").strip()
+            found.append((line, nets, model))
+    return found
+
+
+def subckt_ports(text, name):
+    lines = text.splitlines()
+    start = lines.index(f".SUBCKT {name}")
+    return lines[start + 1].lstrip("+").split()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("netlists")
+    result = subprocess.run([str(HDL_PYTHON), "-m", "jerboa.build_primitives", "netlists", "--out", str(out)],
+                            cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("name", build_primitives.CELLS)
+def test_netlist_ports_match_layout_labels(built, name):
+    text = (built / f"{name}.spice").read_text()
+    assert subckt_ports(text, name) == list(build_primitives.ports(name))
+
+
+def test_pair_repeats_units_per_side():
+    text = netlist("pair('p', 'pfet_01v8_lvt', 7.5, 2.0, 20, fingers_b=10)")
+    found = instances(text)
+    assert sum(nets[0] == "da" for _, nets, _ in found) == 20
+    assert sum(nets[0] == "db" for _, nets, _ in found) == 10
+    assert all(nets[2:] == ["s", "s"] for _, nets, _ in found)
+    assert {model for _, _, model in found} == {"sky130_fd_pr__pfet_01v8_lvt"}
+
+
+def test_nfet_pair_bulk_is_a_port():
+    text = netlist("pair('p', 'nfet_01v8', 1.0, 0.5, 2, bulk='vss')")
+    assert subckt_ports(text, "p") == ["da", "db", "ga", "gb", "s", "vss"]
+    assert all(nets[3] == "vss" for _, nets, _ in instances(text))
+
+
+def test_mirror_repeats_units_and_cascodes():
+    text = netlist("mirror('m', ('nfet_01v8', 12.0, 10.0), ('nfet_01v8_lvt', 3.4, 1.0), (('ref', 1), ('out', 3)), 'vss')")
+    found = instances(text)
+    units = [nets for _, nets, model in found if model == "sky130_fd_pr__nfet_01v8"]
+    cascodes = [nets for _, nets, model in found if model == "sky130_fd_pr__nfet_01v8_lvt"]
+    assert sorted(nets[0] for nets in units) == ["m_out"] * 3 + ["m_ref"]
+    assert sorted(nets[0] for nets in cascodes) == ["out"] * 3 + ["ref"]
+    assert not re.search(r"\bm='(?!1')", text)
+
+
+def test_bad_counts_raise():
+    for call in ("pair('p', 'nfet_01v8', 1.0, 0.5, 0)",
+                 "mirror('m', ('nfet_01v8', 1.0, 1.0), ('nfet_01v8', 1.0, 0.5), (('ref', 0),), 'vss')"):
+        code = (f"from jerboa.hdl.pair import pair\nfrom jerboa.hdl.mirror import mirror\n"
+                f"try:\n    {call}\nexcept ValueError as error:\n    print('refused:', error)\n")
+        assert hdl(code).startswith("refused:")
+
+
+def test_mirror_branch_gate():
+    text = netlist("mirror('m', ('pfet_01v8_lvt', 8.5, 16.0), ('pfet_01v8_lvt', 3.4, 1.0), "
+                   "(('out', 3, 'vbp'), ('r', 3, 'r')), 'vdd', cascode_gate='vbpc')")
+    assert subckt_ports(text, "m") == ["out", "r", "vbp", "vbpc", "vdd"]
+    gates = sorted(nets[1] for _, nets, model in instances(text) if nets[0].startswith("m_"))
+    assert gates == ["r"] * 3 + ["vbp"] * 3

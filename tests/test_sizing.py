@@ -1,0 +1,236 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from blocks.gyrator import devices, sizing
+
+CASES = Path(__file__).resolve().parent / "cases"
+TAIL_PATH = ("xo", "tail", 0, "m.xo.xtail_0.msky130_fd_pr__pfet_01v8_lvt")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return sizing.GmIdTable.load()
+
+
+def offset_with_sigma(sigma, mean=0.0):
+    return sizing.OffsetBudget(1e-6, (sizing.Term("lumped", sigma, ""),), mean)
+
+
+def phase_with(total, simulated=0.0):
+    return sizing.PhaseBudget("ff_hot", 1e-6, (sizing.Term("lumped", total, ""),), simulated)
+
+
+# LIMITS
+def test_offset_just_past_the_target_fails():
+    assert not offset_with_sigma(1.3005e-3).passed
+    assert not offset_with_sigma(1.0005e-3, mean=-0.9e-3).passed
+
+
+def test_offset_just_inside_the_target_passes():
+    assert offset_with_sigma(1.2995e-3).passed
+    assert offset_with_sigma(0.9995e-3, mean=-0.9e-3).passed
+
+
+def test_gm_mismatch_limit():
+    assert not sizing.GmBudget(1e-6, (sizing.Term("tail", 0.7505e-2, ""),)).passed
+    assert sizing.GmBudget(1e-6, (sizing.Term("tail", 0.7495e-2, ""),)).passed
+
+
+def test_headroom_of_49_mv_fails_and_51_passes():
+    assert sizing.headroom_failures({("trans", "tt 1u"): 0.049}, {}) == [("trans", "tt 1u", 0.049)]
+    assert sizing.headroom_failures({("trans", "tt 1u"): 0.051}, {}) == []
+
+
+def test_headroom_fails_on_an_unreadable_margin():
+    assert sizing.headroom_failures({("trans", "tt 1u"): math.nan}, {})
+
+
+def test_headroom_exempts_only_diodes_and_start():
+    exempt = sizing.exemptions(devices.BIAS)
+    assert "start" in exempt and "diode" in exempt
+    assert "trans" not in exempt and "feed_pc" not in exempt
+    assert all(group.d == group.g for group in devices.BIAS if group.name in exempt and group.name != "start")
+    margins = {("diode", "tt 1u"): -0.2, ("start", "tt 1u"): -0.3, ("trans", "tt 1u"): 0.2}
+    assert sizing.headroom_failures(margins, exempt) == []
+
+
+def test_excess_phase_just_past_the_budget_fails():
+    assert not phase_with(0.0151).passed
+    assert not phase_with(0.005, simulated=0.0151).passed
+    assert phase_with(0.0149, simulated=0.0149).passed
+
+
+# WORST OF A LIST
+def test_least_picks_the_smallest_in_both_orders():
+    items = [("fold_out", 0.051), ("sinkc_out", 0.049)]
+    assert sizing.least(items) == ("sinkc_out", 0.049)
+    assert sizing.least(reversed(items)) == ("sinkc_out", 0.049)
+
+
+def test_greatest_picks_the_largest_in_both_orders():
+    items = [("ss_cold", 1.4e-3), ("tt", 0.3e-3)]
+    assert sizing.greatest(items) == ("ss_cold", 1.4e-3)
+    assert sizing.greatest(reversed(items)) == ("ss_cold", 1.4e-3)
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(sizing.SizingError):
+        sizing.least([])
+
+
+# INPUTS
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(sizing.TableError):
+        sizing.GmIdTable.load(tmp_path / "gmid.csv")
+
+
+def test_garbled_table_row_raises():
+    with pytest.raises(sizing.TableError, match=":5:"):
+        sizing.GmIdTable.load(CASES / "gmid_garbled.csv")
+
+
+def test_table_without_the_garbled_row_loads(tmp_path):
+    lines = (CASES / "gmid_garbled.csv").read_text().splitlines()
+    path = tmp_path / "gmid.csv"
+    path.write_text("\n".join(lines[:4] + lines[5:]) + "\n")
+    unit = devices.Unit("nfet_01v8", 12, 10)
+    assert sizing.GmIdTable.load(path).at(unit, 1e-6)["gm_id"] == pytest.approx(18, abs=1)
+
+
+def test_table_current_outside_the_sweep_raises(table):
+    with pytest.raises(sizing.TableError):
+        table.at(devices.NU, 1.0)
+
+
+def test_table_covers_every_unit_at_every_corner(table):
+    units = {group.unit for group in devices.OTA + devices.BIAS} | {sizing.SWITCH}
+    for corner in sizing.lock_corners():
+        for unit in units:
+            table.curve(unit.kind, unit.w, unit.l, corner.process, corner.temp)
+
+
+def test_missing_lock_raises(tmp_path):
+    with pytest.raises(sizing.SizingError):
+        sizing.lock_corners(tmp_path / "gyrator.limits.toml")
+
+
+def test_output_without_device_lines_raises():
+    text = (CASES / "ngspice_without_devices.log").read_text()
+    with pytest.raises(sizing.NgspiceError, match="missing"):
+        sizing.parse_output(text, expected=[TAIL_PATH], points=1)
+
+
+def test_output_with_the_device_lines_parses():
+    text = (CASES / "ngspice_without_devices.log").read_text()
+    path = TAIL_PATH[3]
+    extra = "\n".join(f"@{path}[{name}] = 1.0e-06" for name in sizing.PARAMETERS)
+    text = text.replace("@@ switch", extra + "\n@@ switch")
+    (point,) = sizing.parse_output(text, expected=[TAIL_PATH], points=1)
+    assert point.devices[("xo", "tail", 0)]["vdsat"] == 1e-6
+    assert point.ac.real < 0
+
+
+def test_garbled_device_line_raises():
+    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = text.replace("@@ switch", f"@{TAIL_PATH[3]}[id] = 1.0e-0.6\n@@ switch")
+    with pytest.raises(sizing.NgspiceError):
+        sizing.parse_output(text, expected=[TAIL_PATH], points=1)
+
+
+def test_output_with_too_few_points_raises():
+    text = (CASES / "ngspice_without_devices.log").read_text()
+    with pytest.raises(sizing.NgspiceError):
+        sizing.parse_output(text, expected=[], points=2)
+
+
+def test_error_in_the_ngspice_log_raises():
+    text = (CASES / "ngspice_without_devices.log").read_text()
+    sizing.check_log(text, "case")
+    with pytest.raises(sizing.NgspiceError):
+        sizing.check_log(text + "Error: no such vector @m.xo.xtail_0\n", "case")
+
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing.shutil, "which", lambda name: None)
+    with pytest.raises(sizing.NgspiceError, match="not found"):
+        sizing.run_ngspice("* empty\n.end\n", tmp_path)
+
+
+def test_stale_netlist_raises(tmp_path):
+    path = tmp_path / "ota.spice"
+    text = devices.spice(devices.OTA, "ota", devices.OTA_PORTS)
+    path.write_text(text)
+    sizing.check_netlist(path, "ota", devices.OTA)
+    path.write_text(text.replace("w=7.5", "w=7", 1))
+    with pytest.raises(sizing.SizingError):
+        sizing.check_netlist(path, "ota", devices.OTA)
+
+
+# CURRENTS AND MATCHING
+def test_tail_ratio_follows_the_unit_counts():
+    assert sizing.currents(1e-6).tail == pytest.approx(3e-6)
+    bias = tuple(
+        dataclasses.replace(group, count=6) if group.name == "pref" else group for group in devices.BIAS
+    )
+    assert sizing.currents(1e-6, bias=bias).tail == pytest.approx(2e-6)
+
+
+def test_kit_matching_coefficients():
+    coefficients = sizing.pelgrom()
+    assert coefficients["nfet_01v8"] == pytest.approx(3.356e-3)
+    assert coefficients["pfet_01v8"] == pytest.approx(5.856e-3)
+    assert coefficients["pfet_01v8_lvt"] == pytest.approx(10.89e-3)
+    assert coefficients["nfet_01v8_lvt"] == pytest.approx(5.456e-3)
+
+
+def test_pair_term_of_300_um2():
+    assert sizing.pair_difference(10.89e-3, 300) == pytest.approx(0.889e-3, rel=1e-3)
+
+
+def test_translation_term_is_four_epsilon_over_gm_id(table):
+    coefficients = sizing.pelgrom()
+    budget = sizing.offset_budget(table, coefficients, 1e-6, 0.0)
+    flows = sizing.currents(1e-6)
+    epsilon = sizing.mirror_error(
+        coefficients["nfet_01v8"], table.at(devices.NU, flows.nmos_unit)["gm_id"], 240, 120
+    )
+    gm_id = sizing.predict_gm(table, 1e-6).gm_id
+    (term,) = [term for term in budget.terms if term.name == "nmos to pmos translation"]
+    assert term.value == pytest.approx(4 * epsilon / gm_id)
+
+
+def test_balanced_halves_leave_only_the_tail_in_gm_mismatch(table):
+    budget = sizing.gm_mismatch_budget(table, sizing.pelgrom(), 1e-6)
+    values = {term.name: term.value for term in budget.terms}
+    assert values["tail"] > 0
+    assert values["sink_out"] == pytest.approx(0, abs=1e-9)
+    assert values["src_out"] == pytest.approx(0, abs=1e-9)
+
+
+# GM PREDICTION
+def test_gm_comparison_rejects_a_factor_of_two():
+    assert sizing.gm_agrees(28e-6, 27e-6)
+    assert not sizing.gm_agrees(56e-6, 27e-6)
+    assert not sizing.gm_agrees(14e-6, 27e-6)
+    with pytest.raises(sizing.SizingError):
+        sizing.gm_agrees(0.0, 27e-6)
+
+
+@pytest.mark.simulation
+def test_predicted_gm_matches_an_op_of_the_pair(table):
+    sizing.check_netlist(sizing.NETLISTS / "ota.spice", "ota", devices.OTA)
+    sizing.check_netlist(sizing.NETLISTS / "bias.spice", "bias", devices.BIAS)
+    (nominal,) = [corner for corner in sizing.lock_corners() if (corner.process, corner.temp) == sizing.NOMINAL]
+    ibias = min(sizing.IBIAS)
+    deck = sizing.bench(nominal, ibias=(ibias,), ac=False)
+    text = sizing.run_ngspice(deck, sizing.BUILD / "pytest_gm")
+    (point,) = sizing.parse_output(text, points=1, ac=False)
+    pair = sizing.group(devices.OTA, "pair_out")
+    simulated = sum(values["gm"] for values in sizing.instances(point, "xo", pair))
+    predicted = sizing.predict_gm(table, ibias).gm_dev
+    assert sizing.gm_agrees(predicted, simulated)
+    assert not sizing.gm_agrees(2 * predicted, simulated)
+    assert not sizing.gm_agrees(predicted / 2, simulated)
