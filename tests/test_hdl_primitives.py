@@ -98,3 +98,24 @@ def test_mirror_branch_gate():
     assert subckt_ports(text, "m") == ["out", "r", "vbp", "vbpc", "vdd"]
     gates = sorted(nets[1] for _, nets, model in instances(text) if nets[0].startswith("m_"))
     assert gates == ["r"] * 3 + ["vbp"] * 3
+
+
+@pytest.mark.parametrize("call, message", [
+    ("unit_device('nfet_01v8', 1.0, 0.5, nf=0)", "finger count"),
+    ("unit_device('nfet_01v8', 0.41, 0.5)", "below"),
+    ("unit_device('pfet_01v8_lvt', 1.0, 0.3)", "length"),
+    ("unit_device('nokit_fet', 1.0, 0.5)", "unknown device"),
+])
+def test_bad_device_parameters_raise(call, message):
+    code = f"from jerboa.hdl.mos import unit_device\ntry:\n    {call}\nexcept ValueError as error:\n    print(error)\n"
+    assert message in hdl(code)
+
+
+def test_block_netlist_has_one_instance_per_unit():
+    from blocks.gyrator import devices
+
+    text = hdl("import sys, hdl21 as h\nfrom blocks.gyrator import netlist\n"
+               "h.netlist(netlist.ota(), sys.stdout, fmt='spice')")
+    found = instances(text)
+    assert len(found) == sum(group.count for group in devices.OTA)
+    assert not re.search(r"^\+.*\bm='[02-9]", text, re.M)

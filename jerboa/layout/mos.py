@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from jerboa import tech
-from jerboa.layout.common import Block, cuts, label_buses, new_layout, rect, unique_name, via1
+from jerboa.layout.common import Block, cuts, label_buses, rect, unique_name, via1
 
 # ROW GEOMETRY, FROM THE DIFFUSION EDGE
 HEAD_WIDTH = tech.snap(tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE)
@@ -407,12 +407,6 @@ def mos(layout, kind, w, l, fingers=1, dummies=True, name=None, track=TRACK, dum
     label_buses(device, device.ports)
     device.box = body.cell.dbbox()
     return device
-
-
-def standalone(kind, w, l, fingers=1, dummies=True):
-    """A fresh layout holding one device."""
-    layout = new_layout()
-    return layout, mos(layout, kind, w, l, fingers, dummies)
 
 
 # STACKED ROWS

@@ -1,0 +1,61 @@
+PYTHON := .venv/bin/python
+HDL21 := .venv-hdl21/bin/python
+export PYTHONPATH := $(CURDIR)
+
+BLOCK_CELLS := ota bias
+PRIMITIVES := prim_nfet prim_nfet_lvt prim_pfet prim_pfet_lvt prim_pair prim_nmirror prim_pmirror
+
+.PHONY: all venv netlists layouts primitives commit-netlists sizing check-layout \
+	signoff-gyrator signoff-primitives pytest test clean
+
+all: netlists layouts signoff-gyrator
+
+# ENVIRONMENTS
+venv: .venv/done .venv-hdl21/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+.venv-hdl21/done: requirements-hdl21.txt
+	python3 -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
+	touch $@
+
+# VIEWS
+netlists: venv
+	$(HDL21) blocks/gyrator/netlist.py build/netlists $(BLOCK_CELLS)
+
+layouts: venv
+	$(PYTHON) -m blocks.gyrator.layout build/gds
+	$(PYTHON) -m blocks.gyrator.bias_layout build/gds
+
+primitives: venv
+	$(HDL21) -m jerboa.build_primitives netlists
+	$(PYTHON) -m jerboa.build_primitives gds
+
+commit-netlists: netlists
+	mkdir -p netlists
+	for cell in $(BLOCK_CELLS); do cp build/netlists/$$cell.spice netlists/; done
+
+sizing: netlists
+	$(PYTHON) -m blocks.gyrator.sizing
+
+check-layout: layouts
+	$(PYTHON) -m jerboa.checks build/gds/ota.gds
+
+# SIGN-OFF
+signoff-gyrator: netlists layouts
+	signoff run signoff/gyrator.toml
+
+signoff-primitives: primitives
+	signoff run signoff/primitives.toml
+
+pytest: venv netlists
+	$(PYTHON) -m pytest -q tests
+
+test: pytest check-layout signoff-primitives signoff-gyrator
+
+clean:
+	rm -rf build

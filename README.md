@@ -1,0 +1,30 @@
+# jerboa-cells
+
+jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.db, each with a matching Hdl21 netlist generator, and the blocks built from them. The first block is a grounded synthetic inductor (an OTA-C gyrator, L = C/(gm1·gm2)) whose transconductor `ota` is laid out here.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout and runs the gyrator sign-off |
+| `make test` | runs the tests, the own layout checks and every sign-off configuration |
+
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit.
+
+## Required tools
+
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a sign-off whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`, each with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `jerboa/` | design rules (`tech.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
+| `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells |
+| `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
+| `benches/` | ngspice decks of the specification |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | sizing report and the design review table |
+
+All netlists are written by Hdl21. No plain SPICE template is used for a cell.
