@@ -43,7 +43,7 @@ sizing: netlists
 	$(PYTHON) -m blocks.gyrator.sizing
 
 check-layout: layouts
-	$(PYTHON) -m jerboa.checks build/gds/ota.gds
+	$(PYTHON) -m jerboa.checks centroid build/gds/ota.gds ota inn inp
 
 # SIGN-OFF
 signoff-gyrator: netlists layouts

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,21 @@ TAIL_PATH = ("xo", "tail", 0, "m.xo.xtail_0.msky130_fd_pr__pfet_01v8_lvt")
 @pytest.fixture(scope="module")
 def table():
     return sizing.GmIdTable.load()
+
+
+def with_counts(groups, **counts):
+    return tuple(dataclasses.replace(group, count=counts.get(group.name, group.count)) for group in groups)
+
+
+def without(groups, name):
+    return tuple(group for group in groups if group.name != name)
+
+
+def measured_folder(tmp_path, bench, case):
+    folder = tmp_path / f"gyrator.sim.{bench}" / "spec"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / case, folder / "values.csv")
+    return tmp_path
 
 
 def offset_with_sigma(sigma, mean=0.0):
@@ -49,10 +65,9 @@ def test_headroom_fails_on_an_unreadable_margin():
 
 
 def test_headroom_exempts_only_diodes_and_start():
-    exempt = sizing.exemptions(devices.BIAS)
-    assert "start" in exempt and "diode" in exempt
-    assert "trans" not in exempt and "feed_pc" not in exempt
-    assert all(group.d == group.g for group in devices.BIAS if group.name in exempt and group.name != "start")
+    exempt = sizing.exemptions(devices.BIAS) | sizing.exemptions(devices.OTA)
+    assert {"start", "diode", "pref", "diode_nf", "diode_pc", "load_rep"} == set(exempt)
+    assert all(group.d == group.g for group in devices.BIAS + devices.OTA if group.name in exempt and group.name != "start")
     margins = {("diode", "tt 1u"): -0.2, ("start", "tt 1u"): -0.3, ("trans", "tt 1u"): 0.2}
     assert sizing.headroom_failures(margins, exempt) == []
 
@@ -63,11 +78,18 @@ def test_excess_phase_just_past_the_budget_fails():
     assert phase_with(0.0149, simulated=0.0149).passed
 
 
+def test_gm_prediction_just_past_the_tolerance_fails():
+    assert not sizing.gm_agrees(1.151e-6, 1e-6)
+    assert not sizing.gm_agrees(0.849e-6, 1e-6)
+    assert sizing.gm_agrees(1.149e-6, 1e-6)
+    assert sizing.gm_agrees(0.851e-6, 1e-6)
+
+
 # WORST OF A LIST
 def test_least_picks_the_smallest_in_both_orders():
-    items = [("fold_out", 0.051), ("sinkc_out", 0.049)]
-    assert sizing.least(items) == ("sinkc_out", 0.049)
-    assert sizing.least(reversed(items)) == ("sinkc_out", 0.049)
+    items = [("fold_out", 0.051), ("sink_out", 0.049)]
+    assert sizing.least(items) == ("sink_out", 0.049)
+    assert sizing.least(reversed(items)) == ("sink_out", 0.049)
 
 
 def test_greatest_picks_the_largest_in_both_orders():
@@ -79,6 +101,8 @@ def test_greatest_picks_the_largest_in_both_orders():
 def test_worst_of_nothing_raises():
     with pytest.raises(sizing.SizingError):
         sizing.least([])
+    with pytest.raises(sizing.SizingError):
+        sizing.greatest([])
 
 
 # INPUTS
@@ -118,13 +142,13 @@ def test_missing_lock_raises(tmp_path):
 
 
 def test_output_without_device_lines_raises():
-    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = (CASES / "ngspice_without_devices.txt").read_text()
     with pytest.raises(sizing.NgspiceError, match="missing"):
         sizing.parse_output(text, expected=[TAIL_PATH], points=1)
 
 
 def test_output_with_the_device_lines_parses():
-    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = (CASES / "ngspice_without_devices.txt").read_text()
     path = TAIL_PATH[3]
     extra = "\n".join(f"@{path}[{name}] = 1.0e-06" for name in sizing.PARAMETERS)
     text = text.replace("@@ switch", extra + "\n@@ switch")
@@ -134,20 +158,20 @@ def test_output_with_the_device_lines_parses():
 
 
 def test_garbled_device_line_raises():
-    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = (CASES / "ngspice_without_devices.txt").read_text()
     text = text.replace("@@ switch", f"@{TAIL_PATH[3]}[id] = 1.0e-0.6\n@@ switch")
     with pytest.raises(sizing.NgspiceError):
         sizing.parse_output(text, expected=[TAIL_PATH], points=1)
 
 
 def test_output_with_too_few_points_raises():
-    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = (CASES / "ngspice_without_devices.txt").read_text()
     with pytest.raises(sizing.NgspiceError):
         sizing.parse_output(text, expected=[], points=2)
 
 
 def test_error_in_the_ngspice_log_raises():
-    text = (CASES / "ngspice_without_devices.log").read_text()
+    text = (CASES / "ngspice_without_devices.txt").read_text()
     sizing.check_log(text, "case")
     with pytest.raises(sizing.NgspiceError):
         sizing.check_log(text + "Error: no such vector @m.xo.xtail_0\n", "case")
@@ -157,6 +181,70 @@ def test_missing_ngspice_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(sizing.shutil, "which", lambda name: None)
     with pytest.raises(sizing.NgspiceError, match="not found"):
         sizing.run_ngspice("* empty\n.end\n", tmp_path)
+
+
+def test_missing_group_raises():
+    with pytest.raises(sizing.SizingError, match="sinkc_out"):
+        sizing.group(devices.OTA, "sinkc_out")
+    with pytest.raises(sizing.SizingError, match="trans"):
+        sizing.currents(1e-6, bias=without(devices.BIAS, "trans"))
+    with pytest.raises(sizing.SizingError, match="srcc_out"):
+        sizing.excess_phase(None, "tt", ota=without(devices.OTA, "srcc_out"))
+
+
+def test_bench_port_without_a_net_raises():
+    (nominal,) = [corner for corner in sizing.lock_corners() if (corner.process, corner.temp) == sizing.NOMINAL]
+    with pytest.raises(sizing.SizingError, match="vbnc"):
+        sizing.subcircuit("xo", "ota", devices.OTA_PORTS + ("vbnc",), sizing.OTA_NETS)
+    deck = sizing.bench(nominal, ibias=(1e-6,), ac=False)
+    assert "xo vcm out out vbp vbpc ibias vbnf vdd 0 ota" in deck
+    assert "xgb gibias gvbp gvbpc gvbnf vdd 0 bias" in deck
+
+
+def test_measured_offset_spread_reads_mean_and_sigma(tmp_path):
+    folder = measured_folder(tmp_path, "offset", "signoff_offset_values.csv")
+    spread = sizing.measured_spread("offset", folder)
+    assert spread.sigma == pytest.approx((3.7768 + 3.8868) / 6 * 1e-3, rel=1e-4)
+    assert spread.mean == pytest.approx(-0.055e-3, abs=1e-6)
+    assert (spread.corner, spread.samples, spread.netlist) == ("tt", 30, "schematic")
+
+
+def test_measured_gm_spread_reads_sigma(tmp_path):
+    folder = measured_folder(tmp_path, "gm", "signoff_gm_values.csv")
+    spread = sizing.measured_spread("gm", folder)
+    assert spread.sigma == pytest.approx(0.2849e-2, rel=1e-3)
+    assert spread.mean is None
+
+
+def test_missing_or_garbled_measured_spread_raises(tmp_path):
+    with pytest.raises(sizing.MeasurementError, match="signoff sim"):
+        sizing.measured_spread("offset", tmp_path)
+    folder = measured_folder(tmp_path, "offset", "signoff_offset_garbled.csv")
+    with pytest.raises(sizing.MeasurementError):
+        sizing.measured_spread("offset", folder)
+
+
+def test_measured_spread_with_one_of_two_values_raises(tmp_path):
+    folder = measured_folder(tmp_path, "offset", "signoff_offset_values.csv")
+    path = folder / "gyrator.sim.offset" / "spec" / "values.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(sizing.MeasurementError, match="1 values"):
+        sizing.measured_spread("offset", folder)
+
+
+def test_signoff_decks_run_at_the_ibias_ends():
+    for ibias, offset, gm in zip(sizing.IBIAS, sizing.OFFSET_BENCHES, sizing.GM_BENCHES):
+        assert sizing.bench_ibias(offset) == pytest.approx(ibias)
+        assert sizing.bench_ibias(gm) == pytest.approx(ibias)
+
+
+def test_deck_without_an_ibias_source_raises(tmp_path):
+    (tmp_path / "offset.sp").write_text("* offset\nvdd vdd 0 1.8\n.end\n")
+    with pytest.raises(sizing.MeasurementError):
+        sizing.bench_ibias("offset", tmp_path)
+    (tmp_path / "offset.sp").write_text("* offset\niin 0 ibias 1x\n.end\n")
+    with pytest.raises(sizing.MeasurementError):
+        sizing.bench_ibias("offset", tmp_path)
 
 
 def test_stale_netlist_raises(tmp_path):
@@ -186,20 +274,36 @@ def test_kit_matching_coefficients():
     assert coefficients["nfet_01v8_lvt"] == pytest.approx(5.456e-3)
 
 
-def test_pair_term_of_300_um2():
-    assert sizing.pair_difference(10.89e-3, 300) == pytest.approx(0.889e-3, rel=1e-3)
+def test_pair_term_of_450_um2():
+    assert sizing.pair_difference(10.89e-3, 450) == pytest.approx(0.726e-3, rel=1e-3)
+
+
+def offset_terms(table, ibias=1e-6, ota=devices.OTA, bias=devices.BIAS):
+    budget = sizing.offset_budget(table, sizing.pelgrom(), ibias, 0.0, ota, bias)
+    return {term.name: term.value for term in budget.terms}
 
 
 def test_translation_term_is_four_epsilon_over_gm_id(table):
     coefficients = sizing.pelgrom()
-    budget = sizing.offset_budget(table, coefficients, 1e-6, 0.0)
     flows = sizing.currents(1e-6)
-    epsilon = sizing.mirror_error(
-        coefficients["nfet_01v8"], table.at(devices.NU, flows.nmos_unit)["gm_id"], 240, 120
-    )
+    trans = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(200)
+    pref = table.at(devices.PU, flows.pmos_unit)["gm_id"] * coefficients["pfet_01v8_lvt"] / math.sqrt(848)
     gm_id = sizing.predict_gm(table, 1e-6).gm_id
-    (term,) = [term for term in budget.terms if term.name == "nmos to pmos translation"]
-    assert term.value == pytest.approx(4 * epsilon / gm_id)
+    assert offset_terms(table)["nmos to pmos translation"] == pytest.approx(4 * math.hypot(trans, pref) / gm_id)
+
+
+def test_sink_error_counts_double(table):
+    coefficients = sizing.pelgrom()
+    flows = sizing.currents(1e-6)
+    sink = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(300)
+    gm_dev = sizing.predict_gm(table, 1e-6).gm_dev
+    assert offset_terms(table)["folding sink"] == pytest.approx(2 * flows.sink * sink / gm_dev)
+
+
+def test_reference_diode_cancels_only_while_the_output_balances(table):
+    assert offset_terms(table)["nmos reference"] == pytest.approx(0, abs=1e-12)
+    bias = with_counts(devices.BIAS, pref=6)
+    assert offset_terms(table, bias=bias)["nmos reference"] > 1e-5
 
 
 def test_balanced_halves_leave_only_the_tail_in_gm_mismatch(table):

@@ -52,7 +52,7 @@ PC = Unit("pfet_01v8_lvt", 3.4, 1.0)  # pmos cascode, one per PU
 NU = Unit("nfet_01v8", 5.0, 20.0)  # nmos mirror unit, Itail/3, strong inversion
 NC = Unit("nfet_01v8_lvt", 3.4, 1.0)  # nmos cascode unit, Itail/4
 
-PAIR_FINGERS = 30
+PAIR_FINGERS = 32
 
 OTA_PORTS = ("inp", "inn", "out", "vbp", "vbpc", "vbn", "vbnf", "vdd", "vss")
 

@@ -20,6 +20,8 @@ TABLE = Path(__file__).resolve().parent / "gmid" / "gmid.csv"
 LOCK = ROOT / "signoff" / "gyrator.limits.toml"
 NETLISTS = ROOT / "build" / "netlists"
 BUILD = ROOT / "build" / "sizing"
+BENCHES = ROOT / "benches"
+MEASURED = ROOT / "build" / "signoff"
 
 IBIAS = (1.0e-6, 2.67e-6)
 FREQUENCY = 100e3
@@ -33,7 +35,6 @@ HEADROOM_LIMIT = 0.050
 GM_TOLERANCE = 0.15
 
 WORKERS = 4
-START = "start"
 SWITCH = devices.Unit("nfet_01v8_lvt", 4.0, 0.15)
 SWITCH_VDS = 1e-3
 
@@ -47,6 +48,22 @@ FATAL = re.compile(
     re.IGNORECASE,
 )
 
+# GROUPS BY ROLE
+PAIR_OUT = "pair_out"
+PAIR_REPLICA = "pair_rep"
+TAIL = "tail"
+SINK = "sink_out"
+SOURCE = "src_out"
+SOURCE_CASCODE = "srcc_out"
+DIODE = "diode"
+TRANSLATION = "trans"
+PMOS_REFERENCE = "pref"
+START = "start"
+
+# SIGN-OFF BENCHES AT EACH IBIAS END
+OFFSET_BENCHES = ("offset", "offset_high")
+GM_BENCHES = ("gm", "gm_high")
+
 
 class SizingError(Exception):
     pass
@@ -57,6 +74,10 @@ class TableError(SizingError):
 
 
 class NgspiceError(SizingError):
+    pass
+
+
+class MeasurementError(SizingError):
     pass
 
 
@@ -173,18 +194,19 @@ class Currents:
 
 def currents(ibias, ota=devices.OTA, bias=devices.BIAS):
     """Nominal branch currents from the unit counts of the two tables."""
-    diode, trans, pref = (group(bias, name) for name in ("diode", "trans", "pref"))
-    tail, sink, source = (group(ota, name) for name in ("tail", "sink_out", "src_out"))
-    if diode.d != diode.g:
-        raise SizingError("the nmos reference diode is not diode-connected")
+    diode, trans, pref = (group(bias, name) for name in (DIODE, TRANSLATION, PMOS_REFERENCE))
+    tail, sink, source = (group(ota, name) for name in (TAIL, SINK, SOURCE))
+    for reference in (diode, pref):
+        if reference.d != reference.g:
+            raise SizingError(f"{reference.name} is not diode-connected")
     for mirror in (trans, sink):
         if mirror.unit != diode.unit:
-            raise SizingError(f"{mirror.name} is not built from the nmos diode unit")
+            raise SizingError(f"{mirror.name} is not built from the unit of {diode.name}")
     if trans.g != diode.g or sink.g != "vbn":
-        raise SizingError("trans and sink_out must sit on the nmos diode gate line")
+        raise SizingError(f"{trans.name} and {sink.name} must sit on the gate line of {diode.name}")
     for mirror in (tail, source):
         if mirror.unit != pref.unit or mirror.g != pref.g:
-            raise SizingError(f"{mirror.name} does not mirror pref")
+            raise SizingError(f"{mirror.name} does not mirror {pref.name}")
     nmos_unit = ibias / diode.count
     trans_current = trans.count * nmos_unit
     pmos_unit = trans_current / pref.count
@@ -218,7 +240,7 @@ class GmIdTable:
     def load(cls, path=TABLE):
         path = Path(path)
         if not path.is_file():
-            raise TableError(f"{path}: gm/Id table not found, run blocks/gyrator/gmid/sweep.py")
+            raise TableError(f"{path}: gm/Id table not found, run PYTHONPATH=. .venv/bin/python -m blocks.gyrator.gmid.sweep")
         points = {}
         header = None
         with open(path, newline="") as file:
@@ -302,7 +324,7 @@ class GmPrediction:
 
 def predict_gm(table, ibias, ota=devices.OTA, bias=devices.BIAS):
     flows = currents(ibias, ota, bias)
-    pair = group(ota, "pair_out")
+    pair = group(ota, PAIR_OUT)
     gm_id = table.at(pair.unit, flows.pair / pair.count)["gm_id"]
     return GmPrediction(ibias, gm_id, gm_id * flows.pair)
 
@@ -325,9 +347,9 @@ def pair_difference(coefficient, area):
     return coefficient * math.sqrt(2 / area)
 
 
-def mirror_error(coefficient, gm_id, area, reference_area):
-    """Relative current sigma of one device against its reference."""
-    return gm_id * coefficient * math.sqrt(1 / area + 1 / reference_area)
+def threshold_sigma(coefficient, area):
+    """Sigma of the mean threshold of parallel units with this total gate area."""
+    return coefficient / math.sqrt(area)
 
 
 @dataclass(frozen=True)
@@ -367,43 +389,64 @@ class GmBudget:
 
 def offset_budget(table, coefficients, ibias, mean, ota=devices.OTA, bias=devices.BIAS):
     flows = currents(ibias, ota, bias)
-    pair, replica = group(ota, "pair_out"), group(ota, "pair_rep")
-    tail, sink, source = (group(ota, name) for name in ("tail", "sink_out", "src_out"))
-    diode, trans, pref = (group(bias, name) for name in ("diode", "trans", "pref"))
+    pair, replica = group(ota, PAIR_OUT), group(ota, PAIR_REPLICA)
+    tail, sink, source = (group(ota, name) for name in (TAIL, SINK, SOURCE))
+    diode, trans, pref = (group(bias, name) for name in (DIODE, TRANSLATION, PMOS_REFERENCE))
     gm_dev = predict_gm(table, ibias, ota, bias).gm_dev
-    nmos_gm_id = table.at(diode.unit, flows.nmos_unit)["gm_id"]
-    pmos_gm_id = table.at(pref.unit, flows.pmos_unit)["gm_id"]
-    nmos_a = coefficients[diode.unit.kind]
-    pmos_a = coefficients[pref.unit.kind]
+    gm_ids = {
+        entry.name: table.at(entry.unit, unit_current)["gm_id"]
+        for entry, unit_current in (
+            (diode, flows.nmos_unit), (sink, flows.nmos_unit), (trans, flows.nmos_unit),
+            (pref, flows.pmos_unit), (tail, flows.pmos_unit), (source, flows.pmos_unit),
+        )
+    }
 
+    def shift(entry):
+        return gm_ids[entry.name] * threshold_sigma(coefficients[entry.unit.kind], entry.area)
+
+    # One term per group threshold, so that a shared reference is counted once with its net weight.
+    # The buffer holds the output half of the pair at sink - source, which puts
+    # 2 dI_sink - 2 dI_source - dI_tail across the pair; trans and pref scale tail and source alike.
+    weights = {
+        "tail": flows.tail,
+        "sink": 2 * flows.sink,
+        "source": 2 * flows.source,
+        "translation": flows.tail + 2 * flows.source,
+        "reference": 2 * flows.sink - flows.tail - 2 * flows.source,
+    }
+
+    def refer(weight, relative):
+        return abs(weight) * relative / gm_dev
+
+    def times(weight):
+        return f"weight {weight / ibias:g} ibias"
+
+    translation = math.hypot(shift(trans), shift(pref))
     pair_sigma = coefficients[pair.unit.kind] * math.sqrt(1 / pair.area + 1 / replica.area)
-    tail_delta = mirror_error(pmos_a, pmos_gm_id, tail.area, pref.area)
-    sink_delta = mirror_error(nmos_a, nmos_gm_id, sink.area, diode.area)
-    source_delta = mirror_error(pmos_a, pmos_gm_id, source.area, pref.area)
-    epsilon = mirror_error(nmos_a, nmos_gm_id, trans.area, diode.area)
-
-    def refer(current_error):
-        return 2 * current_error / gm_dev
-
     terms = (
-        Term("pair threshold", pair_sigma, f"{pair.area:.0f} um2 a side"),
-        Term("tail half-current", refer(flows.tail / 2 * tail_delta), f"tail against pref, {tail_delta:.3%}"),
-        Term("folding sink", refer(flows.sink * sink_delta), f"sink_out against diode, {sink_delta:.3%}, twice the pair current"),
-        Term("pmos source", refer(flows.source * source_delta), f"src_out against pref, {source_delta:.3%}"),
+        Term("pair threshold", pair_sigma, f"{pair.area:.0f} and {replica.area:.0f} um2"),
+        Term("tail", refer(weights["tail"], shift(tail)), f"{tail.name} {shift(tail):.3%}, {times(weights['tail'])}"),
+        Term("folding sink", refer(weights["sink"], shift(sink)), f"{sink.name} {shift(sink):.3%}, {times(weights['sink'])}"),
+        Term("pmos source", refer(weights["source"], shift(source)), f"{source.name} {shift(source):.3%}, {times(weights['source'])}"),
         Term(
             "nmos to pmos translation",
-            refer((flows.tail / 2 + flows.source) * epsilon),
-            f"trans against diode, {epsilon:.3%}, scales tail and source",
+            refer(weights["translation"], translation),
+            f"{trans.name} {shift(trans):.3%} and {pref.name} {shift(pref):.3%}, {times(weights['translation'])}",
+        ),
+        Term(
+            "nmos reference",
+            refer(weights["reference"], shift(diode)),
+            f"{diode.name} {shift(diode):.3%}, {times(weights['reference'])}",
         ),
     )
     return OffsetBudget(ibias, terms, mean)
 
 
 def gm_mismatch_budget(table, coefficients, ibias, pair_currents=None, ota=devices.OTA, bias=devices.BIAS):
-    """Sigma of gm1/gm2 - 1 from the devices each OTA owns; pref, trans and diode are shared and cancel."""
+    """Sigma of gm1/gm2 - 1 from the devices each OTA owns; the bias cell is shared and cancels."""
     flows = currents(ibias, ota, bias)
-    pair = group(ota, "pair_out")
-    tail, sink, source = (group(ota, name) for name in ("tail", "sink_out", "src_out"))
+    pair = group(ota, PAIR_OUT)
+    tail, sink, source = (group(ota, name) for name in (TAIL, SINK, SOURCE))
     out_current, replica_current = pair_currents or (flows.pair, flows.pair)
     unit_out, unit_replica = out_current / pair.count, replica_current / pair.count
     gm_out = table.at(pair.unit, unit_out)["gm"]
@@ -417,18 +460,16 @@ def gm_mismatch_budget(table, coefficients, ibias, pair_currents=None, ota=devic
     share_replica = gm_out / (gm_out + gm_replica)
     out_weight = share_out * k_out / out_current
     replica_weight = share_replica * k_replica / replica_current
-    weights = {
-        "tail": flows.tail * replica_weight,
-        "sink_out": flows.sink * (out_weight - replica_weight),
-        "src_out": flows.source * (replica_weight - out_weight),
-    }
-    unit_currents = {"tail": flows.pmos_unit, "sink_out": flows.nmos_unit, "src_out": flows.pmos_unit}
+    mirrors = (
+        (tail, flows.pmos_unit, flows.tail * replica_weight),
+        (sink, flows.nmos_unit, flows.sink * (out_weight - replica_weight)),
+        (source, flows.pmos_unit, flows.source * (replica_weight - out_weight)),
+    )
 
     terms = []
-    for mirror in (tail, sink, source):
-        gm_id = table.at(mirror.unit, unit_currents[mirror.name])["gm_id"]
+    for mirror, unit_current, weight in mirrors:
+        gm_id = table.at(mirror.unit, unit_current)["gm_id"]
         delta = gm_id * pair_difference(coefficients[mirror.unit.kind], mirror.area)
-        weight = weights[mirror.name]
         terms.append(Term(mirror.name, abs(weight) * delta, f"OTA to OTA {delta:.3%}, weight {weight:+.3f}"))
     return GmBudget(ibias, tuple(terms))
 
@@ -487,20 +528,20 @@ def node_conductance(point, cell, groups, node):
 
 def excess_phase(point, corner, frequency=FREQUENCY, ota=devices.OTA, cell="xo"):
     omega = 2 * math.pi * frequency
-    pair = group(ota, "pair_out")
+    pair = group(ota, PAIR_OUT)
+    fold = pair.d
+    cascode = group(ota, SOURCE_CASCODE).s
     pair_values = instances(point, cell, pair)
     pair_gm = sum(values["gm"] for values in pair_values)
     pair_cdg = abs(sum(values["cdg"] for values in pair_values))
     pair_cgg = sum(values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"] for values in pair_values)
-    fold = pair.d
-    cascode = group(ota, "srcc_out").s
     terms = []
     terms.append(Term("pair drain charge", omega * pair_cdg / pair_gm, f"Cdg {pair_cdg * 1e15:.0f} fF, gm {pair_gm * 1e6:.1f} uS"))
-    for label, node in (("folding node", fold), ("output cascode", cascode)):
+    for title, node in (("folding node", fold), ("output cascode", cascode)):
         capacitance = node_capacitance(point, cell, ota, node)
         conductance = node_conductance(point, cell, ota, node)
         pole = conductance / capacitance / (2 * math.pi)
-        terms.append(Term(f"{label} {node}", omega * capacitance / conductance, f"{capacitance * 1e15:.0f} fF, pole {pole / 1e6:.1f} MHz"))
+        terms.append(Term(f"{title} {node}", omega * capacitance / conductance, f"{capacitance * 1e15:.0f} fF, pole {pole / 1e6:.1f} MHz"))
     ron = SWITCH_VDS / point.switch_current
     pole = 1 / (2 * math.pi * ron * pair_cgg)
     terms.append(Term("input switch", omega * ron * pair_cgg, f"Ron {ron:.0f} ohm, Cgg {pair_cgg * 1e12:.2f} pF, pole {pole / 1e6:.0f} MHz"))
@@ -518,7 +559,7 @@ def simulated_lag(current):
 def exemptions(groups):
     exempt = {entry.name: "diode-connected" for entry in groups if entry.d == entry.g}
     if any(entry.name == START for entry in groups):
-        exempt[START] = "start-up, sits in triode"
+        exempt[START] = "start-up, off once biased"
     return exempt
 
 
@@ -539,6 +580,72 @@ def headroom_failures(table, exempt, limit=HEADROOM_LIMIT):
     ]
 
 
+# SIGN-OFF SPREAD
+@dataclass(frozen=True)
+class Spread:
+    bench: str
+    corner: str
+    samples: int
+    netlist: str
+    sigma: float
+    mean: float = None
+
+
+UNITS = {"mV": 1e-3, "%": 1e-2}
+WHERE = re.compile(r"(\w+), (3sigma|sigma) of (\d+) samples")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def measured_spread(bench, folder=MEASURED, config="gyrator"):
+    """Sigma of one `signoff sim` run; a pair of mean -/+ 3 sigma values also gives the mean."""
+    path = Path(folder) / f"{config}.sim.{bench}" / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: not found, run signoff sim signoff/{config}.toml {bench} --schematic")
+    with open(path, newline="") as file:
+        rows = list(csv.DictReader(file))
+    if not rows:
+        raise MeasurementError(f"{path}: no values")
+    found = set()
+    values = []
+    for row in rows:
+        match = WHERE.fullmatch(row.get("where") or "")
+        scale = UNITS.get(row.get("unit"))
+        if not match or scale is None:
+            raise MeasurementError(f"{path}: unreadable row {row!r}")
+        found.add((match.groups(), row.get("netlist")))
+        try:
+            values.append(number(row.get("value"), f"{path} value") * scale)
+        except NgspiceError as error:
+            raise MeasurementError(str(error)) from error
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: rows of more than one run")
+    ((corner, statistic, samples), netlist), = found
+    if statistic == "sigma" and len(values) == 1 and values[0] > 0:
+        return Spread(bench, corner, int(samples), netlist, values[0])
+    if statistic == "3sigma" and len(values) == 2 and values[0] != values[1]:
+        low, high = sorted(values)
+        return Spread(bench, corner, int(samples), netlist, (high - low) / 6, (high + low) / 2)
+    raise MeasurementError(f"{path}: {len(values)} values for a {statistic} row")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise MeasurementError(f"unreadable SPICE number {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def bench_ibias(bench, folder=BENCHES):
+    """The ibias of a sign-off deck, from its current source into the ibias node."""
+    path = Path(folder) / f"{bench}.sp"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: bench deck not found")
+    sources = re.findall(r"^i\w*\s+\S+\s+ibias\s+(?:dc\s+)?(\S+)\s*$", path.read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(sources) != 1:
+        raise MeasurementError(f"{path}: {len(sources)} current sources into ibias, expected one")
+    return spice_number(sources[0])
+
+
 # NGSPICE
 def device_path(cell, entry, index):
     return f"m.{cell}.x{entry.name}_{index}.msky130_fd_pr__{entry.unit.kind}"
@@ -551,6 +658,22 @@ def expected_devices(cells=(("xo", devices.OTA), ("xb", devices.BIAS))):
         for entry in groups
         for index in range(entry.count)
     ]
+
+
+BIAS_NETS = {"ibias": "ibias", "vbp": "vbp", "vbpc": "vbpc", "vbnf": "vbnf", "vdd": "vdd", "vss": "0"}
+OTA_NETS = {"vbp": "vbp", "vbpc": "vbpc", "vbn": "ibias", "vbnf": "vbnf", "vdd": "vdd", "vss": "0"}
+SUPPLY_NETS = ("vdd", "0")
+
+
+def renamed(nets, prefix):
+    return {port: net if net in SUPPLY_NETS else prefix + net for port, net in nets.items()}
+
+
+def subcircuit(name, cell, ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SizingError(f"the sizing bench has no net for port {', '.join(missing)} of {cell}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
 def bench(corner, netlists=NETLISTS, ibias=IBIAS, switch=SWITCH, ac=True):
@@ -572,14 +695,14 @@ def bench(corner, netlists=NETLISTS, ibias=IBIAS, switch=SWITCH, ac=True):
         "",
         "* UNITY-GAIN BUFFER",
         f"iin 0 ibias {ibias[0]:g}",
-        "xb ibias vbp vbpc vbnc vbnf vdd 0 bias",
-        "xo vcm out out vbp vbpc ibias vbnc vbnf vdd 0 ota",
+        subcircuit("xb", "bias", devices.BIAS_PORTS, BIAS_NETS),
+        subcircuit("xo", "ota", devices.OTA_PORTS, dict(OTA_NETS, inp="vcm", inn="out", out="out")),
         "",
         "* TRANSCONDUCTANCE",
         "* The integrator holds the output current at zero in dc and leaves inn free at 100 kHz.",
         f"iig 0 gibias {ibias[0]:g}",
-        "xgb gibias gvbp gvbpc gvbnc gvbnf vdd 0 bias",
-        "xg vcm ginn gout gvbp gvbpc gibias gvbnc gvbnf vdd 0 ota",
+        subcircuit("xgb", "bias", devices.BIAS_PORTS, renamed(BIAS_NETS, "g")),
+        subcircuit("xg", "ota", devices.OTA_PORTS, dict(renamed(OTA_NETS, "g"), inp="vcm", inn="ginn", out="gout")),
         "vout gout vcm 0",
         "fint 0 gint vout 1",
         "rint gint 0 1e9",
@@ -826,7 +949,7 @@ def report(args):
     nominal = next((corner for corner in corners if (corner.process, corner.temp) == NOMINAL), None)
     if nominal is None:
         raise SizingError("the lock has no tt 27 °C corner")
-    pair = group(devices.OTA, "pair_out")
+    pair = group(devices.OTA, PAIR_OUT)
     lines += ["", f"GM AT {nominal.name.upper()} (predicted from the gm/Id table, simulated in op and ac)"]
     for ibias in IBIAS:
         point = points[(nominal.name, ibias)]
@@ -845,6 +968,7 @@ def report(args):
     lines += [f"  {kind:<14} {value * 1e3:.3f} mV·um" for kind, value in coefficients.items()]
 
     lines += ["", "OFFSET BUDGET (tt 27 °C, |mean| is the largest simulated buffer offset over the lock corners)"]
+    offset_budgets = {}
     for ibias in IBIAS:
         offsets = [
             (corner.name, points[(corner.name, ibias)].nodes["out"] - points[(corner.name, ibias)].nodes["vcm"])
@@ -852,22 +976,30 @@ def report(args):
         ]
         worst_corner, mean = greatest((name, abs(value)) for name, value in offsets)
         budget = offset_budget(table, coefficients, ibias, mean)
+        offset_budgets[ibias] = budget
+        nominal_offset = dict(offsets)[nominal.name]
         lines.append(f"  ibias {ibias * 1e6:.2f} uA")
         lines += [f"    {term.name:<26} {term.value * 1e3:6.3f} mV  {term.detail}" for term in budget.terms]
         lines.append(f"    {'sigma':<26} {budget.sigma * 1e3:6.3f} mV")
         lines.append(f"    {'|mean|':<26} {budget.mean * 1e3:6.3f} mV  at {worst_corner}")
         verdict = "ok" if budget.passed else "FAIL"
         lines.append(f"    {'|mean| + 3 sigma':<26} {budget.total * 1e3:6.3f} mV  limit {budget.limit * 1e3:.1f} mV {verdict}")
+        lines.append(
+            f"    {'at ' + nominal.name + ' alone':<26} {(abs(nominal_offset) + 3 * budget.sigma) * 1e3:6.3f} mV  "
+            f"mean {nominal_offset * 1e3:+.3f} mV, for the sign-off row"
+        )
         failures += [] if budget.passed else [f"offset at {ibias * 1e6:g} uA"]
 
     lines += ["", "GM MISMATCH BETWEEN TWO OTAS (tt 27 °C, pair currents from the op)"]
+    gm_budgets = {}
     for ibias in IBIAS:
         point = points[(nominal.name, ibias)]
         pair_currents = tuple(
             sum(values["id"] for values in instances(point, "xo", group(devices.OTA, name)))
-            for name in ("pair_out", "pair_rep")
+            for name in (PAIR_OUT, PAIR_REPLICA)
         )
         budget = gm_mismatch_budget(table, coefficients, ibias, pair_currents)
+        gm_budgets[ibias] = budget
         lines.append(
             f"  ibias {ibias * 1e6:.2f} uA, pair halves {pair_currents[0] * 1e6:.3f} and {pair_currents[1] * 1e6:.3f} uA"
         )
@@ -875,6 +1007,32 @@ def report(args):
         verdict = "ok" if budget.passed else "FAIL"
         lines.append(f"    {'sigma':<10} {budget.sigma:7.3%}  limit {budget.limit:.2%} {verdict}")
         failures += [] if budget.passed else [f"gm mismatch at {ibias * 1e6:g} uA"]
+
+    lines += ["", "BUDGET SIGMA AGAINST THE SIGN-OFF MONTE CARLO (signoff sim signoff/gyrator.toml BENCH --schematic)"]
+    for ibias, offset_bench, gm_bench in zip(IBIAS, OFFSET_BENCHES, GM_BENCHES):
+        try:
+            for name in (offset_bench, gm_bench):
+                if not math.isclose(bench_ibias(name, args.benches), ibias, rel_tol=1e-6):
+                    raise MeasurementError(f"bench {name} does not run at {ibias * 1e6:g} uA")
+            offset_spread = measured_spread(offset_bench, args.measured)
+            gm_spread = measured_spread(gm_bench, args.measured)
+            if offset_spread.mean is None or gm_spread.mean is not None:
+                raise MeasurementError(f"{offset_bench} must give mean -/+ 3 sigma and {gm_bench} a sigma")
+        except MeasurementError as error:
+            lines.append(f"  ibias {ibias * 1e6:.2f} uA: FAIL {error}")
+            failures.append(f"measured spread at {ibias * 1e6:g} uA")
+            continue
+        offset_sigma, gm_sigma = offset_budgets[ibias].sigma, gm_budgets[ibias].sigma
+        lines.append(f"  ibias {ibias * 1e6:.2f} uA")
+        lines.append(
+            f"    {'offset sigma':<18} {offset_sigma * 1e3:6.3f} mV budget, {offset_spread.sigma * 1e3:6.3f} mV {offset_bench} "
+            f"({offset_spread.corner}, {offset_spread.samples} samples, {offset_spread.netlist}, mean {offset_spread.mean * 1e3:+.3f} mV), "
+            f"ratio {offset_sigma / offset_spread.sigma:.2f}"
+        )
+        lines.append(
+            f"    {'gm mismatch sigma':<18} {gm_sigma:6.3%} budget, {gm_spread.sigma:6.3%} {gm_bench} "
+            f"({gm_spread.corner}, {gm_spread.samples} samples, {gm_spread.netlist}), ratio {gm_sigma / gm_spread.sigma:.2f}"
+        )
 
     hottest = max(corner.temp for corner in corners)
     lowest = min(IBIAS)
@@ -914,6 +1072,11 @@ def report(args):
     judged = [((name, condition), margin) for (name, condition), margin in headroom.items() if name not in exempt]
     (worst_device, worst_condition), worst_margin = least(judged)
     lines.append(f"  worst margin {worst_margin * 1e3:.0f} mV, {worst_device} at {worst_condition}")
+    closest = []
+    for device in sorted({name for (name, _), _ in judged}):
+        closest.append(least(item for item in judged if item[0][0] == device))
+    closest.sort(key=lambda item: item[1])
+    lines.append("  least margin per device: " + ", ".join(f"{name} {margin * 1e3:.0f} mV at {condition}" for (name, condition), margin in closest[:6]))
     failed = headroom_failures(headroom, exempt)
     for name in sorted({device for device, _, _ in failed}):
         where = [f"{condition} {margin * 1e3:.0f}" for device, condition, margin in failed if device == name]
@@ -930,6 +1093,8 @@ def main(argv=None):
     parser.add_argument("--lock", default=LOCK, type=Path)
     parser.add_argument("--netlists", default=NETLISTS, type=Path)
     parser.add_argument("--build", default=BUILD, type=Path)
+    parser.add_argument("--benches", default=BENCHES, type=Path)
+    parser.add_argument("--measured", default=MEASURED, type=Path)
     parser.add_argument("--switch-w", default=SWITCH.w, type=float)
     parser.add_argument("--switch-l", default=SWITCH.l, type=float)
     parser.add_argument("--workers", default=WORKERS, type=int)

@@ -57,14 +57,10 @@ class Result:
 
     def line(self):
         verdict = "PASS" if self.passed else "FAIL"
-        sides = ", ".join(f"{side.net} at ({float(side.x):.4f}, {float(side.y):.4f}) um over {side.gates} gates"
-                          for side in (self.first, self.second))
+        sides = ", ".join(f"{side.net} at ({float(side.x):.4f}, {float(side.y):.4f}) um over {side.gates} "
+                          f"gate{'' if side.gates == 1 else 's'}" for side in (self.first, self.second))
         return (f"centroid {verdict} {self.path} {self.cell}: {sides}, distance {self.distance:.4f} um "
                 f"(dx {float(self.dx):.4f}, dy {float(self.dy):.4f}, limit {float(LIMIT)} in each)")
-
-
-def _layer_name(layer):
-    return f"{layer[0]}/{layer[1]}"
 
 
 # INPUT
@@ -101,7 +97,7 @@ def drawn(layout, cell, name, layer):
     index = layout.find_layer(*layer)
     region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
     if region.is_empty():
-        raise CheckError(f"cell {cell.name} has no {name} ({_layer_name(layer)})")
+        raise CheckError(f"cell {cell.name} has no {name} ({layer[0]}/{layer[1]})")
     return region
 
 
@@ -151,9 +147,10 @@ def weighted_centroid(region):
     """Area and area-weighted centroid of a region, exact, in dbu."""
     twice_area = x_moment = y_moment = 0
     for polygon in region.merged().each():
-        contours = [_moments(polygon.each_point_hull())]
-        holes = [_moments(polygon.each_point_hole(index)) for index in range(polygon.holes())]
-        for sign, (a, mx, my) in [(1, contours[0])] + [(-1, hole) for hole in holes]:
+        contours = [(1, polygon.each_point_hull())]
+        contours += [(-1, polygon.each_point_hole(index)) for index in range(polygon.holes())]
+        for sign, points in contours:
+            a, mx, my = _moments(points)
             twice_area += sign * a
             x_moment += sign * mx
             y_moment += sign * my

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from jerboa import tech
@@ -19,16 +21,23 @@ def _side_boxes(outer, width):
 
 
 def _contacts(cell, side, width, horizontal):
-    """Licons and mcons along one side, kept off the corner squares."""
+    """Licons and mcons along one side, kept off the corner squares.
+
+    The last mcons of two sides meet across a corner diagonally, so each side holds its mcons
+    back from the corner square far enough to keep ct.2 along that diagonal.
+    """
     inset = (width - tech.LICON_SIZE) / 2
+    back = max(0.0, tech.snap_up(tech.MCON_SPACE / math.sqrt(2) - (width - inset - tech.MCON_SIZE)))
     if horizontal:
         x0, x1 = side.left + width, side.right - width
         y0, y1 = side.bottom + inset, side.top - inset
+        cuts(cell, tech.LICON1, x0, y0, x1, y1, tech.LICON_SIZE, tech.LICON_SPACE)
+        cuts(cell, tech.MCON, x0 + back, y0, x1 - back, y1, tech.MCON_SIZE, tech.MCON_SPACE)
     else:
         x0, x1 = side.left + inset, side.right - inset
         y0, y1 = side.bottom, side.top
-    cuts(cell, tech.LICON1, x0, y0, x1, y1, tech.LICON_SIZE, tech.LICON_SPACE)
-    cuts(cell, tech.MCON, x0, y0, x1, y1, tech.MCON_SIZE, tech.MCON_SPACE)
+        cuts(cell, tech.LICON1, x0, y0, x1, y1, tech.LICON_SIZE, tech.LICON_SPACE)
+        cuts(cell, tech.MCON, x0, y0 + back, x1, y1 - back, tech.MCON_SIZE, tech.MCON_SPACE)
 
 
 def strip(cell, x0, y0, x1, y1, polarity):
