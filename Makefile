@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 BLOCK_CELLS := ota bias
 PRIMITIVES := prim_nfet prim_nfet_lvt prim_pfet prim_pfet_lvt prim_pair prim_nmirror prim_pmirror
 
-.PHONY: all venv netlists layouts primitives commit-netlists sizing check-layout \
+.PHONY: all venv netlists layouts primitives commit-netlists sizing compare-gm check-layout \
 	signoff-gyrator signoff-primitives pytest test clean
 
 all: netlists layouts signoff-gyrator
@@ -39,8 +39,12 @@ commit-netlists: netlists
 	mkdir -p netlists
 	for cell in $(BLOCK_CELLS); do cp build/netlists/$$cell.spice netlists/; done
 
+# sizing reads the measured spread of the last gyrator sign-off
 sizing: netlists
 	$(PYTHON) -m blocks.gyrator.sizing
+
+compare-gm: netlists layouts
+	$(PYTHON) -m blocks.gyrator.compare_gm
 
 check-layout: layouts
 	$(PYTHON) -m jerboa.checks centroid build/gds/ota.gds ota inn inp
@@ -55,7 +59,7 @@ signoff-primitives: primitives
 pytest: venv netlists
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-layout signoff-primitives signoff-gyrator
+test: pytest check-layout signoff-primitives signoff-gyrator sizing compare-gm
 
 clean:
 	rm -rf build

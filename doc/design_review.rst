@@ -48,7 +48,7 @@ First review (R1 to R12)
    * - R7
      - The offset and area budgets were low.
      - medium
-     - The matching budget uses the kit's coefficients per device and is evaluated at both `ibias` ends. The pair has 450 µm² per side, the mirror units were lengthened to 20 µm. The area row stays a stretch row for part 4.
+     - The matching budget uses the kit's coefficients per device and is evaluated at both `ibias` ends. The pair has 32 fingers of 7.5/2 µm, 480 µm² per side, and the mirror units were lengthened to 20 µm. The area row stays a stretch row for part 4.
      - `spec:offset` over 30 seeds after extraction, and `tests/test_sizing.py`.
    * - R8
      - The rebuilt check compared a file with itself.

@@ -41,9 +41,9 @@ Each group is made of identical units in parallel, one instance per unit.
      - `pair_out`, `pair_rep`
      - pfet_01v8_lvt
      - 7.5/2
-     - 30 each
+     - 32 each
      - f1 or f2, inn or inp, tail
-     - 450 each
+     - 480 each
    * - ota
      - `sink_out`, `sink_rep`
      - nfet_01v8
@@ -143,7 +143,7 @@ Each group is made of identical units in parallel, one instance per unit.
      - vbpc, vbpc, vdd
      - 2.1
 
-The gate area is 4068 µm² in the `ota` and 1453 µm² in the `bias` cell. The unit counts set the branch currents.
+The gate area is 4128 µm² in the `ota` and 1453 µm² in the `bias` cell. The unit counts set the branch currents.
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +183,19 @@ We predict the gm of one pair half from the gm/Id table at the unit current of a
      - OTA, predicted
      - OTA, ac
    * - 1 µA
-     - 19.5
-     - 29.23 µS
-     - 28.78 µS
-     - +1.6 %
-     - 14.62 µS
-     - 14.11 µS
-   * - 2.67 µA
-     - 18.1
-     - 72.58 µS
-     - 71.50 µS
+     - 19.6
+     - 29.37 µS
+     - 28.93 µS
      - +1.5 %
-     - 36.29 µS
-     - 35.08 µS
+     - 14.69 µS
+     - 14.18 µS
+   * - 2.67 µA
+     - 18.2
+     - 72.94 µS
+     - 71.88 µS
+     - +1.5 %
+     - 36.47 µS
+     - 35.26 µS
 
 Matching budget
 ---------------
@@ -217,42 +217,42 @@ The design target is 3.9 mV for the magnitude of the mean plus 3σ. The mean is 
      - 1 µA
      - 2.67 µA
    * - pair threshold
-     - 0.726 mV
-     - 0.726 mV
+     - 0.703 mV
+     - 0.703 mV
    * - tail
-     - 0.279 mV
-     - 0.210 mV
+     - 0.277 mV
+     - 0.209 mV
    * - folding sink
-     - 0.422 mV
-     - 0.275 mV
+     - 0.420 mV
+     - 0.273 mV
    * - pmos source
-     - 0.394 mV
-     - 0.297 mV
+     - 0.392 mV
+     - 0.296 mV
    * - nmos to pmos translation
-     - 0.856 mV
-     - 0.615 mV
+     - 0.852 mV
+     - 0.612 mV
    * - nmos reference
      - 0 mV
      - 0 mV
    * - σ
-     - 1.292 mV
-     - 1.055 mV
+     - 1.275 mV
+     - 1.037 mV
    * - largest mean (ss_cold)
-     - 1.955 mV
-     - 1.734 mV
+     - 1.939 mV
+     - 1.715 mV
    * - largest mean plus 3σ
-     - 5.832 mV, fails
-     - 4.899 mV, fails
+     - 5.764 mV, fails
+     - 4.825 mV, fails
    * - tt mean
-     - −0.265 mV
-     - −0.335 mV
+     - −0.258 mV
+     - −0.328 mV
    * - tt mean magnitude plus 3σ
-     - 4.142 mV
-     - 3.500 mV
+     - 4.083 mV
+     - 3.438 mV
 
-The buffer offset without mismatch runs from −1.96 mV at ss_cold to +1.73 mV at ff_hot at 1 µA, and from −1.73 mV to +1.18 mV at 2.67 µA.
+The buffer offset without mismatch runs from −1.94 mV at ss_cold to +1.73 mV at ff_hot at 1 µA, and from −1.72 mV to +1.18 mV at 2.67 µA.
 
-We compare the budget with the sign-off Monte Carlo on the schematic at tt over 30 samples. The measured figures come from `signoff sim signoff/gyrator.toml offset --schematic` and likewise `offset_high`, `gm` and `gm_high`, one at a time. The offset rows give the mean minus and plus 3σ, so σ is a sixth of their distance.
+We compare the budget with the sign-off Monte Carlo on the schematic at tt. The 30-sample figures come from `signoff sim signoff/gyrator.toml offset --schematic` and likewise `offset_high`, `gm` and `gm_high`, run one at a time. The 300-sample figures come from the same commands with `--samples 300`. The offset rows give the mean minus and plus 3σ, so σ is a sixth of their distance. The sizing script prints the ratio against the run it finds, and we ran it once after each set.
 
 .. list-table::
    :header-rows: 1
@@ -260,32 +260,42 @@ We compare the budget with the sign-off Monte Carlo on the schematic at tt over 
    * - figure
      - ibias
      - budget σ
-     - measured σ
-     - budget over measured
+     - 30 samples
+     - ratio
+     - 300 samples
+     - ratio
    * - offset
      - 1 µA
-     - 1.292 mV
-     - 1.277 mV
-     - 1.01
-   * - offset
-     - 2.67 µA
-     - 1.055 mV
-     - 0.988 mV
+     - 1.275 mV
+     - 1.032 mV
+     - 1.24
+     - 1.186 mV
      - 1.07
+   * - offset
+     - 2.67 µA
+     - 1.037 mV
+     - 0.815 mV
+     - 1.27
+     - 0.933 mV
+     - 1.11
    * - gm mismatch
      - 1 µA
-     - 0.314 %
-     - 0.285 %
-     - 1.10
+     - 0.331 %
+     - 0.246 %
+     - 1.34
+     - 0.279 %
+     - 1.19
    * - gm mismatch
      - 2.67 µA
-     - 0.216 %
-     - 0.185 %
-     - 1.17
+     - 0.226 %
+     - 0.160 %
+     - 1.41
+     - 0.182 %
+     - 1.24
 
-Thirty samples fix σ to about ±13 % (one standard error), so the budget agrees with the Monte Carlo within that spread. The measured offset means are −0.055 mV and −0.075 mV.
+A σ from 30 samples is known to about ±13 % and one from 300 samples to about ±4 % (one standard error). The budget stays above the 300-sample figures, by 7 % and 11 % for the offset and by 19 % and 24 % for the gm mismatch, so it errs on the safe side. The 300-sample offset means are −0.32 mV and −0.36 mV, close to the tt offset without mismatch. At 1 µA the 300-sample run gives a 3σ figure of −3.88 mV, against −3.16 mV from 30 samples.
 
-The gm mismatch between two OTAs keeps only the devices each OTA owns, since the bias cell is shared. With the pair halves balanced the tail is the only term left, with a weight of 0.82 at 1 µA and 0.80 at 2.67 µA. The sink and source terms stay below 0.005 %.
+The gm mismatch between two OTAs keeps only the devices each OTA owns, since the bias cell is shared. With the pair halves balanced the tail is the only term left, with a weight of 0.86 at 1 µA and 0.84 at 2.67 µA. The sink and source terms stay below 0.005 %.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +305,12 @@ The gm mismatch between two OTAs keeps only the devices each OTA owns, since the
      - σ
      - limit
    * - 1 µA
-     - 0.314 %
-     - 0.314 %
+     - 0.331 %
+     - 0.331 %
      - 0.75 %, met
    * - 2.67 µA
-     - 0.216 %
-     - 0.216 %
+     - 0.226 %
+     - 0.226 %
      - 0.75 %, met
 
 Excess phase
@@ -315,25 +325,25 @@ We add the lag of each pole on the signal path of one OTA at 100 kHz, at 125 °C
      - ff_hot, 1.98 V
      - ff_hot, 1.62 V
    * - pair drain charge
-     - 2.73 mrad
-     - 2.75 mrad
+     - 2.82 mrad
+     - 2.85 mrad
    * - folding node `f1`
-     - 5.29 mrad
-     - 5.47 mrad
+     - 5.43 mrad
+     - 5.61 mrad
    * - output cascode `p1`
      - 0.98 mrad
      - 0.99 mrad
    * - input switch
-     - 0.21 mrad
-     - 0.30 mrad
+     - 0.22 mrad
+     - 0.32 mrad
    * - sum
-     - 9.21 mrad
-     - 9.51 mrad
+     - 9.46 mrad
+     - 9.77 mrad
    * - simulated
-     - 8.76 mrad
-     - 8.80 mrad
+     - 9.05 mrad
+     - 9.10 mrad
 
-The folding node carries 267 fF to 277 fF, which puts its pole at 18 MHz to 19 MHz. It is the largest term.
+The folding node carries 274 fF to 284 fF, which puts its pole near 18 MHz. It is the largest term.
 
 Headroom
 --------
@@ -386,6 +396,6 @@ Open items
 
 The offset budget fails at both ends of `ibias`, and the sizing run exits with 1 for that reason alone.
 
-* The largest mean over the corners decides the result. It takes 1.96 mV of the 3.9 mV, which would leave σ at most 0.65 mV, below the pair term alone. The mean moves with supply and temperature, so we propose to look at the drain voltages of `tail` and `src_out` against the diode `pref` before adding area.
-* At tt alone the budget still misses by 0.24 mV at 1 µA. The translation term is the largest. Doubling `pref` and `trans` together keeps every current and lowers that term by √2.
+* The largest mean over the corners decides the result. It takes 1.94 mV of the 3.9 mV, which would leave σ at most 0.65 mV, below the pair term alone (0.70 mV). The mean moves with supply and temperature, so we propose to look at the drain voltages of `tail` and `src_out` against the diode `pref` before adding area.
+* At tt alone the budget still misses by 0.18 mV at 1 µA. The translation term is the largest. Doubling `pref` and `trans` together keeps every current and lowers that term by √2.
 * The gm mismatch, excess phase and headroom checks are met.

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -24,11 +25,26 @@ def without(groups, name):
     return tuple(group for group in groups if group.name != name)
 
 
-def measured_folder(tmp_path, bench, case):
-    folder = tmp_path / f"gyrator.sim.{bench}" / "spec"
-    folder.mkdir(parents=True)
-    shutil.copy(CASES / case, folder / "values.csv")
-    return tmp_path
+def measured_values(tmp_path, case="signoff_gyrator_values.csv", text=None, age=1_000_000_000):
+    """A values.csv and the two netlists, written age ns before it."""
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    path = tmp_path / "values.csv"
+    if text is None:
+        shutil.copy(CASES / case, path)
+    else:
+        path.write_text(text)
+    written = path.stat().st_mtime_ns
+    for cell in ("ota", "bias"):
+        netlist = netlists / f"{cell}.spice"
+        netlist.write_text(f".subckt {cell}\n.ends\n")
+        os.utime(netlist, ns=(written - age, written - age))
+    return path, netlists
+
+
+def touch_after(path, reference, ns):
+    written = reference.stat().st_mtime_ns + ns
+    os.utime(path, ns=(written, written))
 
 
 def offset_with_sigma(sigma, mean=0.0):
@@ -202,34 +218,98 @@ def test_bench_port_without_a_net_raises():
 
 
 def test_measured_offset_spread_reads_mean_and_sigma(tmp_path):
-    folder = measured_folder(tmp_path, "offset", "signoff_offset_values.csv")
-    spread = sizing.measured_spread("offset", folder)
-    assert spread.sigma == pytest.approx((3.7768 + 3.8868) / 6 * 1e-3, rel=1e-4)
-    assert spread.mean == pytest.approx(-0.055e-3, abs=1e-6)
-    assert (spread.corner, spread.samples, spread.netlist) == ("tt", 30, "schematic")
+    path, netlists = measured_values(tmp_path)
+    spread = sizing.measured_spread("offset", path, netlists)
+    assert spread.sigma == pytest.approx((2.358740501627749 + 1.986493756775949) / 6 * 1e-3)
+    assert spread.mean == pytest.approx((1.986493756775949 - 2.358740501627749) / 2 * 1e-3)
+    assert (spread.corner, spread.samples, spread.netlist) == ("tt", 30, "layout")
 
 
-def test_measured_gm_spread_reads_sigma(tmp_path):
-    folder = measured_folder(tmp_path, "gm", "signoff_gm_values.csv")
-    spread = sizing.measured_spread("gm", folder)
-    assert spread.sigma == pytest.approx(0.2849e-2, rel=1e-3)
-    assert spread.mean is None
+def test_measured_rows_are_picked_by_name(tmp_path):
+    path, netlists = measured_values(tmp_path)
+    high = sizing.measured_spread("offset_high", path, netlists)
+    assert high.sigma == pytest.approx((2.037374489618668 + 1.5503778553866683) / 6 * 1e-3)
+    gm = sizing.measured_spread("gm_mismatch", path, netlists)
+    gm_high = sizing.measured_spread("gm_mismatch_high", path, netlists)
+    assert gm.sigma == pytest.approx(0.26256577172452666e-2)
+    assert gm_high.sigma == pytest.approx(0.1727924660542878e-2)
+    assert gm.mean is None and gm_high.mean is None
 
 
-def test_missing_or_garbled_measured_spread_raises(tmp_path):
-    with pytest.raises(sizing.MeasurementError, match="signoff sim"):
-        sizing.measured_spread("offset", tmp_path)
-    folder = measured_folder(tmp_path, "offset", "signoff_offset_garbled.csv")
-    with pytest.raises(sizing.MeasurementError):
-        sizing.measured_spread("offset", folder)
+def test_schematic_rows_beside_layout_rows_are_ignored_in_either_order(tmp_path):
+    layout = (CASES / "signoff_gyrator_values.csv").read_text().splitlines()
+    schematic = (CASES / "signoff_offset_values.csv").read_text().splitlines()[1:]
+    for order, rows in enumerate((schematic + layout[1:], layout[1:] + schematic)):
+        folder = tmp_path / str(order)
+        folder.mkdir()
+        path, netlists = measured_values(folder, text="\n".join(layout[:1] + rows) + "\n")
+        spread = sizing.measured_spread("offset", path, netlists)
+        assert spread.sigma == pytest.approx((2.358740501627749 + 1.986493756775949) / 6 * 1e-3)
+
+
+def test_schematic_only_row_raises(tmp_path):
+    path, netlists = measured_values(tmp_path, "signoff_offset_values.csv")
+    with pytest.raises(sizing.MeasurementError, match="schematic only"):
+        sizing.measured_spread("offset", path, netlists)
+
+
+def test_missing_measured_values_raise(tmp_path):
+    with pytest.raises(sizing.MeasurementError, match="make signoff-gyrator"):
+        sizing.measured_spread("offset", tmp_path / "values.csv", tmp_path)
+
+
+def test_missing_measured_row_raises(tmp_path):
+    text = (CASES / "signoff_gyrator_values.csv").read_text().replace("gm_mismatch_high,", "gm_mismatch_hi,")
+    path, netlists = measured_values(tmp_path, text=text)
+    with pytest.raises(sizing.MeasurementError, match="no gm_mismatch_high row"):
+        sizing.measured_spread("gm_mismatch_high", path, netlists)
+
+
+def test_garbled_measured_value_raises(tmp_path):
+    path, netlists = measured_values(tmp_path, "signoff_gyrator_garbled.csv")
+    sizing.measured_spread("offset", path, netlists)
+    with pytest.raises(sizing.MeasurementError, match="unreadable value"):
+        sizing.measured_spread("offset_high", path, netlists)
+
+
+def test_truncated_measured_row_raises(tmp_path):
+    lines = (CASES / "signoff_gyrator_values.csv").read_text().splitlines()
+    lines[3] = lines[3].rsplit(",", 1)[0]
+    path, netlists = measured_values(tmp_path, text="\n".join(lines) + "\n")
+    with pytest.raises(sizing.MeasurementError, match="fields"):
+        sizing.measured_spread("gm_mismatch", path, netlists)
+
+
+def test_measured_values_with_another_header_raise(tmp_path):
+    text = (CASES / "signoff_gyrator_values.csv").read_text().replace("netlist", "view", 1)
+    path, netlists = measured_values(tmp_path, text=text)
+    with pytest.raises(sizing.MeasurementError, match="header"):
+        sizing.measured_spread("offset", path, netlists)
 
 
 def test_measured_spread_with_one_of_two_values_raises(tmp_path):
-    folder = measured_folder(tmp_path, "offset", "signoff_offset_values.csv")
-    path = folder / "gyrator.sim.offset" / "spec" / "values.csv"
-    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    lines = (CASES / "signoff_gyrator_values.csv").read_text().splitlines()
+    path, netlists = measured_values(tmp_path, text="\n".join(lines[:2] + lines[3:]) + "\n")
     with pytest.raises(sizing.MeasurementError, match="1 values"):
-        sizing.measured_spread("offset", folder)
+        sizing.measured_spread("offset", path, netlists)
+
+
+def test_values_older_than_either_netlist_raise(tmp_path):
+    path, netlists = measured_values(tmp_path)
+    sizing.measured_spread("offset", path, netlists)
+    for cell in ("ota", "bias"):
+        touch_after(netlists / f"{cell}.spice", path, 1_000)
+        with pytest.raises(sizing.MeasurementError, match=f"older than .*{cell}.spice"):
+            sizing.measured_spread("offset", path, netlists)
+        touch_after(netlists / f"{cell}.spice", path, 0)
+        sizing.measured_spread("offset", path, netlists)
+
+
+def test_measured_values_without_a_netlist_raise(tmp_path):
+    path, netlists = measured_values(tmp_path)
+    (netlists / "bias.spice").unlink()
+    with pytest.raises(sizing.MeasurementError, match="bias.spice"):
+        sizing.measured_spread("offset", path, netlists)
 
 
 def test_signoff_decks_run_at_the_ibias_ends():
@@ -257,13 +337,62 @@ def test_stale_netlist_raises(tmp_path):
         sizing.check_netlist(path, "ota", devices.OTA)
 
 
+# LISTED MISSES
+OFFSET_MISS = "worst-corner offset at 1 uA"
+
+
+def test_listed_misses_name_the_worst_corner_offset_at_both_ends():
+    assert sizing.LISTED_MISSES == tuple(f"worst-corner offset at {ibias * 1e6:g} uA" for ibias in sizing.IBIAS)
+
+
+def test_listed_miss_does_not_fail_the_run():
+    results = [sizing.Outcome(OFFSET_MISS, False, "5.311 mV against 3.9 mV"), sizing.Outcome("gm mismatch at 1 uA", True)]
+    lines, failed = sizing.verdict(results, listed=(OFFSET_MISS,))
+    assert failed == []
+    assert "  MISS (listed) worst-corner offset at 1 uA: 5.311 mV against 3.9 mV" in lines
+    assert sizing.status(OFFSET_MISS, False, listed=(OFFSET_MISS,)) == "MISS (listed)"
+
+
+def test_unlisted_failure_fails_the_run_in_either_order():
+    results = [sizing.Outcome(OFFSET_MISS, False), sizing.Outcome("excess phase at ff_hot", False)]
+    for ordered in (results, results[::-1]):
+        lines, failed = sizing.verdict(ordered, listed=(OFFSET_MISS,))
+        assert failed == ["excess phase at ff_hot"]
+        assert lines[-1] == "RESULT: failed: excess phase at ff_hot"
+
+
+def test_listed_item_that_passes_fails_the_run():
+    lines, failed = sizing.verdict([sizing.Outcome(OFFSET_MISS, True, "3.850 mV")], listed=(OFFSET_MISS,))
+    assert failed == [OFFSET_MISS]
+    assert any("listed miss now passes, remove it from LISTED_MISSES" in line for line in lines)
+
+
+def test_listed_item_never_checked_fails_the_run():
+    lines, failed = sizing.verdict([sizing.Outcome("gm mismatch at 1 uA", True)], listed=(OFFSET_MISS,))
+    assert failed == [OFFSET_MISS]
+
+
+def test_check_named_twice_raises():
+    with pytest.raises(sizing.SizingError, match="twice"):
+        sizing.verdict([sizing.Outcome(OFFSET_MISS, False), sizing.Outcome(OFFSET_MISS, True)])
+
+
+@pytest.mark.parametrize(
+    ("passed", "code"),
+    [((False, False, True), 0), ((False, True, True), 1), ((False, False, False), 1)],
+)
+def test_exit_code_ignores_only_listed_misses(monkeypatch, tmp_path, passed, code):
+    names = sizing.LISTED_MISSES + ("headroom of trans",)
+    results = [sizing.Outcome(name, value) for name, value in zip(names, passed)]
+    monkeypatch.setattr(sizing, "report", lambda args: sizing.verdict(results))
+    assert sizing.main(["--build", str(tmp_path)]) == code
+
+
 # CURRENTS AND MATCHING
 def test_tail_ratio_follows_the_unit_counts():
     assert sizing.currents(1e-6).tail == pytest.approx(3e-6)
-    bias = tuple(
-        dataclasses.replace(group, count=6) if group.name == "pref" else group for group in devices.BIAS
-    )
-    assert sizing.currents(1e-6, bias=bias).tail == pytest.approx(2e-6)
+    assert sizing.currents(1e-6).trans == pytest.approx(4e-6)
+    assert sizing.currents(1e-6, bias=with_counts(devices.BIAS, pref=12)).tail == pytest.approx(2e-6)
 
 
 def test_kit_matching_coefficients():
@@ -286,8 +415,8 @@ def offset_terms(table, ibias=1e-6, ota=devices.OTA, bias=devices.BIAS):
 def test_translation_term_is_four_epsilon_over_gm_id(table):
     coefficients = sizing.pelgrom()
     flows = sizing.currents(1e-6)
-    trans = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(200)
-    pref = table.at(devices.PU, flows.pmos_unit)["gm_id"] * coefficients["pfet_01v8_lvt"] / math.sqrt(848)
+    trans = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(400)
+    pref = table.at(devices.PU, flows.pmos_unit)["gm_id"] * coefficients["pfet_01v8_lvt"] / math.sqrt(1696)
     gm_id = sizing.predict_gm(table, 1e-6).gm_id
     assert offset_terms(table)["nmos to pmos translation"] == pytest.approx(4 * math.hypot(trans, pref) / gm_id)
 

@@ -75,9 +75,9 @@ BIAS_PORTS = ("ibias", "vbp", "vbpc", "vbnf", "vdd", "vss")
 # ibias is also the gate line of every nmos mirror unit (vbn)
 BIAS = (
     Group("diode", NU, 1, "ibias", "ibias", "vss", "vss"),
-    Group("trans", NU, 2, "t1", "ibias", "vss", "vss"),
-    Group("transc", NC, 3, "vbp", "vbnf", "t1", "vss"),  # holds trans at the Vds of the sinks
-    Group("pref", PU, 4, "vbp", "vbp", "vdd", "vdd"),
+    Group("trans", NU, 4, "t1", "ibias", "vss", "vss"),
+    Group("transc", NC, 6, "vbp", "vbnf", "t1", "vss"),  # holds trans at the Vds of the sinks
+    Group("pref", PU, 8, "vbp", "vbp", "vdd", "vdd"),
     Group("feed_nf", PU, 1, "vbnf", "vbp", "vdd", "vdd"),
     Group("diode_nf", Unit("nfet_01v8", 1.5, 20.0), 1, "vbnf", "vbnf", "vss", "vss"),
     Group("start", Unit("nfet_01v8", 0.42, 2.0), 1, "vbp", "ibias", "vbnf", "vss"),  # on only while vbnf is below vbn

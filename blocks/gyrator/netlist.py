@@ -1,5 +1,6 @@
 """Hdl21 netlists of the transconductor and its bias network; run in .venv-hdl21."""
 
+import io
 import sys
 from pathlib import Path
 
@@ -43,8 +44,13 @@ def main(argv):
     out = Path(argv[1])
     out.mkdir(parents=True, exist_ok=True)
     for name in argv[2:] or CELLS:
-        with open(out / f"{name}.spice", "w") as file:
-            h.netlist(CELLS[name](), file, fmt="spice")
+        text = io.StringIO()
+        h.netlist(CELLS[name](), text, fmt="spice")
+        path = out / f"{name}.spice"
+
+        # an unchanged netlist keeps its time stamp, which the sizing compares with the sign-off values
+        if not path.is_file() or path.read_text() != text.getvalue():
+            path.write_text(text.getvalue())
 
 
 if __name__ == "__main__":
