@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor was reviewed twice before any layout was drawn. The table below keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level, part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had two reviews, the first with findings R1 to R12 and the second with cases 1 to 5. The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level, part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -49,7 +49,7 @@ First review (R1 to R12)
      - The offset and area budgets were low.
      - medium
      - The matching budget uses the kit's coefficients per device and is evaluated at both `ibias` ends. The pair has 32 fingers of 7.5/2 µm, 480 µm² per side, and the mirror units were lengthened to 20 µm. The area row stays a stretch row for part 4.
-     - `spec:offset` over 30 seeds after extraction, and `tests/test_sizing.py`.
+     - `spec:offset` and `spec:offset_high` over 30 seeds after extraction (`make signoff-gyrator`), and `tests/test_sizing.py`. The budget with the largest corner mean misses the 3.9 mV target (5.31 mV at 1 µA) and is listed as `plan:sizing:offset_worst_corner`. The figures are in the sizing note.
    * - R8
      - The rebuilt check compared a file with itself.
      - medium

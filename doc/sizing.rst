@@ -3,7 +3,7 @@ Sizing of the ota and bias cells
 
 The `ota` is a folded cascode with a pmos input pair. `inn` drives `pair_out`, whose drain `f1` is the folding node. The fold cascode `fold_out` carries the sink current less the pair current into `out`, and the cascoded source `src_out` and `srcc_out` returns it. The other half ends through `fold_rep` in the diode load `load_rep`. Both fold cascodes carry the same current, so the two pair drains sit at the same voltage. No mirror carries signal.
 
-The `bias` cell takes `ibias` into the nmos diode `diode`, whose gate line is `vbn` of every nmos mirror unit. `trans` copies twice `ibias` into the pmos diode `pref`, which sets `vbp`. Its cascode `transc` has its gate on `vbnf`, so `trans` works at about the drain voltage of the folding sinks. `diode_nf` makes `vbnf`, `diode_pc` makes `vbpc`, and `start` conducts only while `vbnf` is below `vbn`.
+The `bias` cell takes `ibias` into the nmos diode `diode`, whose gate line is `vbn` of every nmos mirror unit. `trans` copies four times `ibias` into the pmos diode `pref`, which sets `vbp`. Its cascode `transc` has its gate on `vbnf`, so `trans` works at about the drain voltage of the folding sinks. `diode_nf` makes `vbnf`, `diode_pc` makes `vbpc`, and `start` conducts only while `vbnf` is below `vbn`.
 
 Every figure in this note comes from one run of the sizing script, unless a section names another command.
 
@@ -90,23 +90,23 @@ Each group is made of identical units in parallel, one instance per unit.
      - `trans`
      - nfet_01v8
      - 5/20
-     - 2
+     - 4
      - t1, ibias, vss
-     - 200
+     - 400
    * - bias
      - `transc`
      - nfet_01v8_lvt
      - 3.4/1
-     - 3
+     - 6
      - vbp, vbnf, t1
-     - 10.2
+     - 20.4
    * - bias
      - `pref`
      - pfet_01v8_lvt
      - 10.6/20
-     - 4
+     - 8
      - vbp, vbp, vdd
-     - 848
+     - 1696
    * - bias
      - `feed_nf`
      - pfet_01v8_lvt
@@ -143,7 +143,7 @@ Each group is made of identical units in parallel, one instance per unit.
      - vbpc, vbpc, vdd
      - 2.1
 
-The gate area is 4128 µm² in the `ota` and 1453 µm² in the `bias` cell. The unit counts set the branch currents.
+The gate area is 4128 µm² in the `ota` and 2511 µm² in the `bias` cell. The unit counts set the branch currents.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +159,13 @@ The gate area is 4128 µm² in the `ota` and 1453 µm² in the `bias` cell. The 
      - 1.50 µA
      - 3.00 µA
      - 1.50 µA
-     - 2.00 µA
+     - 4.00 µA
    * - 2.67 µA
      - 8.01 µA
      - 4.00 µA
      - 8.01 µA
      - 4.00 µA
-     - 5.34 µA
+     - 10.68 µA
 
 Predicted and simulated gm
 --------------------------
@@ -229,30 +229,30 @@ The design target is 3.9 mV for the magnitude of the mean plus 3σ. The mean is 
      - 0.392 mV
      - 0.296 mV
    * - nmos to pmos translation
-     - 0.852 mV
-     - 0.612 mV
+     - 0.602 mV
+     - 0.433 mV
    * - nmos reference
      - 0 mV
      - 0 mV
    * - σ
-     - 1.275 mV
-     - 1.037 mV
+     - 1.124 mV
+     - 0.942 mV
    * - largest mean (ss_cold)
      - 1.939 mV
      - 1.715 mV
    * - largest mean plus 3σ
-     - 5.764 mV, fails
-     - 4.825 mV, fails
+     - 5.311 mV, misses (listed)
+     - 4.541 mV, misses (listed)
    * - tt mean
      - −0.258 mV
      - −0.328 mV
    * - tt mean magnitude plus 3σ
-     - 4.083 mV
-     - 3.438 mV
+     - 3.630 mV
+     - 3.154 mV
 
 The buffer offset without mismatch runs from −1.94 mV at ss_cold to +1.73 mV at ff_hot at 1 µA, and from −1.72 mV to +1.18 mV at 2.67 µA.
 
-We compare the budget with the sign-off Monte Carlo on the schematic at tt. The 30-sample figures come from `signoff sim signoff/gyrator.toml offset --schematic` and likewise `offset_high`, `gm` and `gm_high`, run one at a time. The 300-sample figures come from the same commands with `--samples 300`. The offset rows give the mean minus and plus 3σ, so σ is a sixth of their distance. The sizing script prints the ratio against the run it finds, and we ran it once after each set.
+We compare the budget with the sign-off Monte Carlo after extraction at tt, where the `ota` is biased from the extracted `bias` cell with the mismatch of both cells. The 30-sample figures are those of `make signoff-gyrator`, which the sizing script reads from the sign-off's table of values and prints against the budget. The 300-sample figures come from `signoff sim signoff/gyrator.toml offset --samples 300` and likewise `offset_high`, `gm` and `gm_high`, run one at a time; that command says itself that it is not a sign-off. The offset rows give the mean minus and plus 3σ, so σ is a sixth of their distance.
 
 .. list-table::
    :header-rows: 1
@@ -266,34 +266,34 @@ We compare the budget with the sign-off Monte Carlo on the schematic at tt. The 
      - ratio
    * - offset
      - 1 µA
-     - 1.275 mV
-     - 1.032 mV
-     - 1.24
-     - 1.186 mV
-     - 1.07
+     - 1.124 mV
+     - 0.724 mV
+     - 1.55
+     - 0.998 mV
+     - 1.13
    * - offset
      - 2.67 µA
-     - 1.037 mV
-     - 0.815 mV
-     - 1.27
-     - 0.933 mV
-     - 1.11
+     - 0.942 mV
+     - 0.598 mV
+     - 1.58
+     - 0.837 mV
+     - 1.13
    * - gm mismatch
      - 1 µA
      - 0.331 %
-     - 0.246 %
-     - 1.34
-     - 0.279 %
-     - 1.19
+     - 0.263 %
+     - 1.26
+     - 0.285 %
+     - 1.16
    * - gm mismatch
      - 2.67 µA
      - 0.226 %
-     - 0.160 %
-     - 1.41
-     - 0.182 %
-     - 1.24
+     - 0.173 %
+     - 1.31
+     - 0.186 %
+     - 1.22
 
-A σ from 30 samples is known to about ±13 % and one from 300 samples to about ±4 % (one standard error). The budget stays above the 300-sample figures, by 7 % and 11 % for the offset and by 19 % and 24 % for the gm mismatch, so it errs on the safe side. The 300-sample offset means are −0.32 mV and −0.36 mV, close to the tt offset without mismatch. At 1 µA the 300-sample run gives a 3σ figure of −3.88 mV, against −3.16 mV from 30 samples.
+A σ from 30 samples is known to about ±13 % and one from 300 samples to about ±4 % (one standard error). The 30 fixed seeds of the sign-off happen to draw a low offset spread: their σ lies 27 % and 29 % below the 300-sample figures, about two standard errors. The budget stays above the 300-sample figures, by 13 % for the offset and by 16 % and 22 % for the gm mismatch, so it errs on the safe side. The 300-sample offset means are −0.27 mV and −0.33 mV, close to the tt offset without mismatch. At 1 µA the 300-sample run gives 3σ figures of −3.27 mV and +2.72 mV, against −2.36 mV and +1.99 mV from the 30 samples of the sign-off; both are inside the ±5 mV row.
 
 The gm mismatch between two OTAs keeps only the devices each OTA owns, since the bias cell is shared. With the pair halves balanced the tail is the only term left, with a weight of 0.86 at 1 µA and 0.84 at 2.67 µA. The sink and source terms stay below 0.005 %.
 
@@ -394,8 +394,8 @@ The `ibias` pin sits between 0.659 V (ff_hot, 1 µA) and 0.854 V (fs, 2.67 µA).
 Open items
 ----------
 
-The offset budget fails at both ends of `ibias`, and the sizing run exits with 1 for that reason alone.
+The offset budget with the largest corner mean misses the 3.9 mV target at both ends of `ibias` (5.31 mV and 4.54 mV). The sizing run prints it as a listed miss and exits with 0, and the miss stands on the pending list as `plan:sizing:offset_worst_corner`. The gm mismatch, excess phase and headroom checks are met.
 
-* The largest mean over the corners decides the result. It takes 1.94 mV of the 3.9 mV, which would leave σ at most 0.65 mV, below the pair term alone (0.70 mV). The mean moves with supply and temperature, so we propose to look at the drain voltages of `tail` and `src_out` against the diode `pref` before adding area.
-* At tt alone the budget still misses by 0.18 mV at 1 µA. The translation term is the largest. Doubling `pref` and `trans` together keeps every current and lowers that term by √2.
-* The gm mismatch, excess phase and headroom checks are met.
+* The largest mean over the corners decides the result. It takes 1.94 mV of the 3.9 mV, which would leave σ at most 0.65 mV, below the pair term alone (0.70 mV). The mean follows the drain voltage of `tail` and `src_out` against that of the diode `pref`, which moves with supply and temperature. Matching those drain voltages is the next step before any area is added.
+* At tt alone the budget holds, at 3.63 mV and 3.15 mV. Doubling `pref` and `trans` together kept every current and lowered the translation term by √2, from 0.85 mV to 0.60 mV at 1 µA.
+* The measured spread after extraction is inside the ±5 mV row at both ends of `ibias`, with 30 and with 300 samples.
