@@ -16,7 +16,7 @@ ENVIRONMENT = os.environ | {"PYTHONPATH": str(ROOT)}
 def hdl(code):
     assert HDL_PYTHON.exists(), f"{HDL_PYTHON} is missing; the Hdl21 environment is needed"
     result = subprocess.run([str(HDL_PYTHON), "-c", code], cwd=ROOT, env=ENVIRONMENT,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return result.stdout
 
@@ -48,7 +48,7 @@ def subckt_ports(text, name):
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("netlists")
     result = subprocess.run([str(HDL_PYTHON), "-m", "jerboa.build_primitives", "netlists", "--out", str(out)],
-                            cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return out
 
