@@ -102,7 +102,7 @@ Second review (cases 1 to 5)
    * - 4
      - The offset row left out the NMOS-to-PMOS translation error.
      - fixed
-     - The case holds: `ngspice -b doc/runs/translation_error.sp` moves the buffer offset from −0.27 mV to +1.81 mV when 1 % more current is pulled from the PMOS diode, against 2.2 mV estimated. The offset and gm benches now bias the `ota` from the `bias` cell with its mismatch, so only `ibias` comes from outside, and the translation devices are in the matching budget.
+     - The case holds: `ngspice -b doc/runs/translation_error.sp`, run from the repository root after `make netlists`, moves the buffer offset from −0.26 mV to +1.81 mV when 1 % more current (40 nA of 4 µA) is pulled from the PMOS diode, against 2.2 mV estimated. The offset and gm benches now bias the `ota` from the `bias` cell with its mismatch, so only `ibias` comes from outside, and the translation devices are in the matching budget.
    * - 5
      - Offset and gm mismatch had no set `ibias` point.
      - fixed

@@ -16,8 +16,8 @@ iextra vbp 0 0
 op
 let vos_mv = (v(out) - v(vcm)) * 1000
 print vos_mv
-* the translation branch carries 2 uA at ibias = 1 uA
-alter iextra dc = 20n
+* the translation branch carries 4 uA at ibias = 1 uA
+alter iextra dc = 40n
 op
 let vos_mv = (v(out) - v(vcm)) * 1000
 print vos_mv
