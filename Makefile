@@ -11,15 +11,18 @@ PRIMITIVES := prim_nfet prim_nfet_lvt prim_pfet prim_pfet_lvt prim_pair prim_nmi
 all: netlists layouts signoff-gyrator
 
 # ENVIRONMENTS
+# The interpreter is chosen in the recipe, not in $(shell), so that a missing one stops make.
+NEW_VENV = base=$$(sh tools/python.sh) && "$$base" -m venv
+
 venv: .venv/done .venv-hdl21/done
 
 .venv/done: requirements.txt
-	python3 -m venv .venv
+	$(NEW_VENV) .venv
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
 .venv-hdl21/done: requirements-hdl21.txt
-	python3 -m venv .venv-hdl21
+	$(NEW_VENV) .venv-hdl21
 	.venv-hdl21/bin/pip install -q -r requirements-hdl21.txt
 	touch $@
 
