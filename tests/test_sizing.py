@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from blocks.gyrator import devices, sizing
+from jerboa import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 TAIL_PATH = ("xo", "tail", 0, "m.xo.xtail_0.msky130_fd_pr__pfet_01v8_lvt")
@@ -194,7 +195,7 @@ def test_error_in_the_ngspice_log_raises():
 
 
 def test_missing_ngspice_raises(monkeypatch, tmp_path):
-    monkeypatch.setattr(sizing.shutil, "which", lambda name: None)
+    monkeypatch.setattr(spice.shutil, "which", lambda name: None)
     with pytest.raises(sizing.NgspiceError, match="not found"):
         sizing.run_ngspice("* empty\n.end\n", tmp_path)
 
@@ -384,7 +385,7 @@ def test_check_named_twice_raises():
 def test_exit_code_ignores_only_listed_misses(monkeypatch, tmp_path, passed, code):
     names = sizing.LISTED_MISSES + ("headroom of trans",)
     results = [sizing.Outcome(name, value) for name, value in zip(names, passed)]
-    monkeypatch.setattr(sizing, "report", lambda args: sizing.verdict(results))
+    monkeypatch.setattr(sizing.report, "report", lambda args: sizing.verdict(results))
     assert sizing.main(["--build", str(tmp_path)]) == code
 
 

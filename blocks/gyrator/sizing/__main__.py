@@ -1,0 +1,5 @@
+import sys
+
+from blocks.gyrator.sizing.report import main
+
+sys.exit(main())

@@ -1,0 +1,10 @@
+class SizingError(Exception):
+    pass
+
+
+class TableError(SizingError):
+    pass
+
+
+class MeasurementError(SizingError):
+    pass
