@@ -51,8 +51,8 @@ def test_python312_comes_before_python311(tmp_path):
     ("3.13.0", False),
     ("3.12.0", True),
     ("3.12.99", True),
-    ("3.7.0", True),
-    ("3.6.15", False),
+    ("3.11.0", True),
+    ("3.10.14", False),
     ("4.12.0", False),
     ("2.7.18", False),
 ])
@@ -74,7 +74,7 @@ def test_name_is_not_trusted_over_version(tmp_path):
     result = choose(folder)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert result.stderr == ("no Python accepted by hdl21 7.0.0 (3.7 to 3.12) on PATH: "
+    assert result.stderr == ("no Python accepted by hdl21 7.0.0 and numpy 2.4.6 (3.11 to 3.12) on PATH: "
                              "python3 is 3.13.1, python3.12 is 3.13.0; "
                              "install python3.12 or python3.11\n")
 

@@ -1,8 +1,8 @@
 #!/bin/sh
 
-# hdl21 7.0.0 Requires-Python: >=3.7, <3.13
+# hdl21 7.0.0 needs Python below 3.13 and numpy 2.4.6 needs 3.11 or newer
 major=3
-lowest_minor=7
+lowest_minor=11
 highest_minor=12
 
 accepted="$major.$lowest_minor to $major.$highest_minor"
@@ -45,5 +45,5 @@ for name in python3 python3.12 python3.11; do
 done
 
 seen=${seen#, }
-echo "no Python accepted by hdl21 7.0.0 ($accepted) on PATH: ${seen:-none of python3, python3.12, python3.11 found}; install python3.12 or python3.11" >&2
+echo "no Python accepted by hdl21 7.0.0 and numpy 2.4.6 ($accepted) on PATH: ${seen:-none of python3, python3.12, python3.11 found}; install python3.12 or python3.11" >&2
 exit 1

@@ -9,7 +9,7 @@ jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.
 | `make` | builds every netlist and layout and runs the gyrator sign-off |
 | `make test` | runs the tests, the own layout checks and every sign-off configuration |
 
-`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version hdl21 7.0.0 accepts (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit.
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit.
 
 ## Required tools
 
