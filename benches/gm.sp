@@ -4,9 +4,9 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {0.36*vdd}
 vin in 0 dc {0.36*vdd} ac 1
 iin 0 ibias 1u
-xbias ibias vbp vbpc vbnf vdd 0 bias
-xota1 vcm in out1 vbp vbpc ibias vbnf vdd 0 ota
-xota2 vcm in out2 vbp vbpc ibias vbnf vdd 0 ota
+xbias ibias vbp vbpc vbn vbnf vcm vdd 0 bias
+xota1 vcm in out1 vbp vbpc vbn vbnf vdd 0 ota
+xota2 vcm in out2 vbp vbpc vbn vbnf vdd 0 ota
 vhold1 out1 vcm 0
 vhold2 out2 vcm 0
 

@@ -3,8 +3,8 @@
 vdd vdd 0 {vdd}
 vcm vcm 0 {0.36*vdd}
 iin 0 ibias 1u
-xbias ibias vbp vbpc vbnf vdd 0 bias
-xdut vcm out out vbp vbpc ibias vbnf vdd 0 ota
+xbias ibias vbp vbpc vbn vbnf vcm vdd 0 bias
+xdut vcm out out vbp vbpc vbn vbnf vdd 0 ota
 
 .control
 op

@@ -1,275 +1,187 @@
 import sys
-from dataclasses import dataclass, field
+from collections import Counter
+from itertools import combinations, product
 from pathlib import Path
 
 import klayout.db as db
 
 from blocks.gyrator import devices
+from blocks.gyrator.layout import (BAND_GAP, PAIR_GAP, TRACK, WIRE, Router, adopt, by_name, place, polarity, rail,
+                                   region, wire)
 from jerboa import tech
-from jerboa.layout import guard, mos
-from jerboa.layout.common import label, new_layout, rect, via1, via2
+from jerboa.layout import guard, mirror, mos
+from jerboa.layout.common import Block, label, new_layout, rect, unique_name
 
 ROOT = Path(__file__).resolve().parents[2]
 
-DUMMY_LENGTH = 0.5
-ROW_GAP = 0.3  # between the boxes of neighbouring rows, tracks included
-TRACK_GAP = 0.3  # from met2 drawn in the top cell to a row
-RING_CLEARANCE = 0.1  # row boxes end in met2 tracks that overhang the diffusion
-RING_GAP = tech.snap_up(tech.NWELL_NTAP_ENCLOSURE + tech.NWELL_PTAP_SPACE)
-RISER = 0.4  # met3 width
-RISER_STEP = 0.05
-VIA2_INSET = tech.snap(tech.VIA2_SIZE / 2 + tech.MET2_VIA2_ENCLOSURE_END)  # riser centre to a track end
-DROP = mos.RISER_MET1
+# ROWS OF EACH WELL FROM THE BOTTOM
+# An entry is a group with all its units, or (group, units in this row). Units that share the
+# first entry's unit device are spread about the middle of the row; the others follow at its
+# right end, each on diffusion of its own width.
+NMOS_ROWS = (
+    ("rsink", "diode"),
+    ("trans", "diode_nf", "feed_pc"),
+)
+NMOS_FLIPS = (False, False)
+FOLD_ROWS = (("transc", "rfold"),)  # beside the replica pair, in a substrate ring of its own
+PAIR_ROWS = (("rpair",),)
+# The row tool turns a first island that starts on a drain, so the second row is drawn
+# as pref, rtail, rsrc, which keeps the rtail and rsrc centroids a third of a unit apart.
+PMOS_ROWS = (
+    (("rsrc", 2), ("rtail", 2), "diode_pc"),
+    (("rtail", 1), "pref", ("rsrc", 1), "feed_nf", "rsrcc"),
+)
+PMOS_FLIPS = (True, False)  # diffusion out at the ring, source and drain tracks meet in the middle
 
 
-@dataclass
-class Placed:
-    """A row instance in the top cell and its tracks there."""
-
-    name: str
-    row: mos.Row
-    trans: db.DTrans
-
-    @property
-    def box(self):
-        return self.trans * self.row.box
-
-    def tracks(self, net):
-        return [self.trans * bus.box for bus in self.row.buses.get(net, [])]
-
-    def gate_centers(self):
-        return [(self.trans * db.DPoint(slot.x + self.row.l / 2, 0)).x for slot in self.row.gates]
+# ROWS FROM THE TABLE
+def resolve(found, rows):
+    """Rows of (group, units) from the names in a row table."""
+    resolved = []
+    for row in rows:
+        entries = []
+        for entry in row:
+            key, count = entry if isinstance(entry, tuple) else (entry, found[entry].count)
+            entries.append((found[key], count))
+        resolved.append(entries)
+    return resolved
 
 
-@dataclass
-class Wiring:
-    tracks: dict = field(default_factory=dict)  # net to met2 boxes in the top cell
-    risers: list = field(default_factory=list)  # met3 boxes
-
-    def add(self, net, box):
-        self.tracks.setdefault(net, []).append(box)
-
-
-# ROWS
-def in_turn(*groups):
-    return [group for group in groups for _ in range(group.count)]
-
-
-def centred(major, minor):
-    """Units of the major group split evenly about those of the minor one."""
-    half = major.count // 2
-    return [major] * half + in_turn(minor) + [major] * (major.count - half)
-
-
-def unit_row(layout, name, units, dummies):
-    """One row with a finger for each group listed in units; the groups must share one unit device."""
-    groups = list(dict.fromkeys(units))
-    kinds = {group.unit for group in groups}
+def unit_row(layout, name, entries):
+    lead = entries[0][0].unit
+    kinds = {group.unit.kind for group, _ in entries}
     if len(kinds) != 1:
-        raise ValueError(f"row {name}: groups {[group.name for group in groups]} use different units")
-    unit = kinds.pop()
-    order = list(dict.fromkeys([group.s for group in groups] + [group.d for group in groups]))
-    return mos.row(layout, name, unit.kind, unit.w, unit.l, [mos.Finger(group.d, group.g, group.s) for group in units],
-                   dummies=dummies, sd_order=order, dummy_l=DUMMY_LENGTH if dummies else None)
+        raise ValueError(f"row {name}: groups {[group.name for group, _ in entries]} mix device kinds {sorted(kinds)}")
+    found = {group.name: group for group, _ in entries}
+    order = mirror.unit_order([(group.name, count) for group, count in entries if group.unit == lead])
+    order += [group.name for group, count in entries if group.unit != lead for _ in range(count)]
+    fingers = []
+    for key in order:
+        group = found[key]
+        fingers.append(mos.Finger(group.d, group.g, group.s, group.unit.w, group.unit.l))
+    return mos.row(layout, name, lead.kind, lead.w, lead.l, fingers, track=TRACK, dummy_l=tech.LENGTH_MIN[lead.kind])
 
 
-def place(name, row, x, y, anchor="bottom"):
-    """A row's box with its left edge at x and its bottom (or top) at y."""
-    box = row.box
-    dy = y - box.bottom if anchor == "bottom" else y - box.top
-    return Placed(name, row, db.DTrans(tech.snap(x - box.left), tech.snap(dy)))
+def well_block(layout, name, rows, flips=None):
+    """A stack of rows in one guard ring on the groups' bulk, each bulk track tied to the ring."""
+    groups = list({group.name: group for entries in rows for group, _ in entries}.values())
+    net_rail = rail(groups)
+    bodies = [unit_row(layout, f"{name}_row{index}", entries) for index, entries in enumerate(rows)]
+    stacked = mos.stack(layout, f"{name}_stack", bodies, flips=flips)
+
+    cell = layout.create_cell(unique_name(layout, name))
+    block = Block(cell=cell)
+    stack_at = place(cell, stacked, 0, 0)
+    adopt(block, stacked, stack_at)
+
+    # RING ON THE BULK
+    ring = guard.ring(cell, cell.dbbox(), net_rail, polarity(groups))
+    for bus in stacked.buses.get(net_rail, []):
+        if bus.metal == "met2":
+            guard.tie(cell, ring, stack_at * bus.box, "left")
+    block.extra.update(ring=ring)
+    block.box = cell.dbbox()
+    return block
 
 
-def insert(top, placed):
-    top.insert(db.DCellInstArray(placed.row.cell.cell_index(), placed.trans))
+# ROUTING
+def gap(first, second):
+    return max(first.bottom - second.top, second.bottom - first.top, 0.0)
 
 
-def gate_track(placed):
-    return max(placed.tracks(placed.row.gates[0].finger.g), key=lambda box: box.bottom)
-
-
-# JOINS
 def overlap(first, second):
     return max(first.left, second.left), min(first.right, second.right)
 
 
-def gap(first, second):
-    return max(first.bottom - second.top, second.bottom - first.top)
+def route(cell, regions, channel):
+    """Join each net's regions, nearest first, by met3 verticals where their tracks share a column.
+
+    Regions that share none are left to the router's jog in the channel.
+    """
+    router = Router(cell, regions, channel)
+    nets = dict.fromkeys(net for pins in regions.values() for net, _, _ in pins)
+    for net in nets:
+        places = [name for name in regions if router.pins(name, net)]
+        links = []
+        for first, second in combinations(places, 2):
+            boxes = min(product(router.pins(first, net), router.pins(second, net)), key=lambda pair: gap(*pair))
+            low, high = overlap(*boxes)
+            links.append((high - low < WIRE + 2 * tech.MET2_VIA2_ENCLOSURE_END, gap(*boxes), first, second, boxes))
+        group = {name: name for name in places}
+
+        def root(name):
+            while group[name] != name:
+                name = group[name]
+            return name
+
+        for jog, _, first, second, boxes in sorted(links, key=lambda link: link[:2]):
+            if root(first) == root(second):
+                continue
+            group[root(first)] = root(second)
+            if jog:
+                router.join(net, first, second)
+            else:
+                low, high = overlap(*boxes)
+                wire(cell, net, router.free(low, high, (low + high) / 2), list(boxes))
 
 
-def free_x(wiring, low, high, bottom, top):
-    """The riser position nearest the middle of [low, high] that keeps m3.2 to every riser beside it."""
-    low, high = tech.snap_up(low + VIA2_INSET), tech.snap_down(high - VIA2_INSET)
-    if high < low:
-        return None
-    blocked = [(box.left - tech.MET3_SPACE - RISER / 2, box.right + tech.MET3_SPACE + RISER / 2)
-               for box in wiring.risers if box.bottom < top + tech.MET3_SPACE and box.top > bottom - tech.MET3_SPACE]
-    middle = (low + high) / 2
-    steps = int((high - low) / RISER_STEP) + 1
-    candidates = sorted((tech.snap(low + index * RISER_STEP) for index in range(steps)), key=lambda x: abs(x - middle))
-    for x in candidates:
-        if all(not (left < x < right) for left, right in blocked):
-            return x
-    return None
+# BIAS
+def bias(layout, groups=devices.BIAS, ports=devices.BIAS_PORTS, name="bias"):
+    """Draw the bias network from its device table; returns the top cell."""
+    found = by_name(groups)
+    plan = (("nmos", NMOS_ROWS, NMOS_FLIPS), ("fold", FOLD_ROWS, None), ("pair", PAIR_ROWS, None),
+            ("pmos", PMOS_ROWS, PMOS_FLIPS))
+    placed = Counter()
+    for _, rows, _ in plan:
+        for entries in resolve(found, rows):
+            for group, count in entries:
+                placed[group.name] += count
+    for group in groups:
+        if placed[group.name] != group.count:
+            raise ValueError(f"{group.name}: the rows hold {placed[group.name]} units, the table {group.count}")
 
+    top = layout.create_cell(unique_name(layout, name))
+    blocks = {band: well_block(layout, f"{name}_{band}", resolve(found, rows), flips) for band, rows, flips in plan}
+    nmos, fold, inputs, pmos = (blocks[band] for band in ("nmos", "fold", "pair", "pmos"))
 
-def riser(cell, wiring, x, boxes):
-    """A met3 riser at x over the given tracks, with a via2 on each."""
-    bottom, top = min(box.bottom for box in boxes), max(box.top for box in boxes)
-    wiring.risers.append(rect(cell, tech.MET3, x - RISER / 2, bottom, x + RISER / 2, top))
-    half = tech.VIA2_SIZE / 2
-    for box in boxes:
-        y = tech.snap_down(box.center().y - half)
-        via2(cell, x - half, y, x + half, y + tech.VIA2_SIZE)
+    # BANDS: NMOS, REPLICA PAIR WITH THE FOLD BESIDE IT, PMOS FROM THE BOTTOM
+    middle = inputs.box.width() + PAIR_GAP + fold.box.width()
+    width = max(nmos.box.width(), middle, pmos.box.width())
+    at = {"nmos": place(top, nmos, (width - nmos.box.width()) / 2, 0)}
+    bottom = (at["nmos"] * nmos.box).top + PAIR_GAP
+    height = max(inputs.box.height(), fold.box.height())
+    left = (width - middle) / 2
+    at["pair"] = place(top, inputs, left, bottom + (height - inputs.box.height()) / 2)
+    at["fold"] = place(top, fold, left + inputs.box.width() + PAIR_GAP, bottom)
+    at["pmos"] = place(top, pmos, (width - pmos.box.width()) / 2, bottom + height + BAND_GAP)
 
+    # FOLD RING ONTO THE NMOS RING
+    below = at["nmos"] * nmos.extra["ring"].sides[1]
+    above = at["fold"] * fold.extra["ring"].sides[0]
+    low, high = overlap(above, below)
+    if high - low < 2 * guard.RING_WIDTH:
+        raise ValueError("the fold's ring must stand over the nmos ring")
+    rect(top, tech.MET1, low, below.bottom, high, above.top)
 
-def join(cell, wiring, net):
-    """Join every met2 track of a net by met3 risers where tracks share an x span, shortest first."""
-    boxes = wiring.tracks[net]
-    parent = list(range(len(boxes)))
-
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
-    for first in range(len(boxes)):
-        for second in range(first):
-            if boxes[first].touches(boxes[second]):
-                parent[root(first)] = root(second)
-
-    pairs = sorted(((gap(boxes[first], boxes[second]), first, second) for first in range(len(boxes))
-                    for second in range(first)), key=lambda item: item[0])
-    for _, first, second in pairs:
-        if root(first) == root(second):
-            continue
-        low, high = overlap(boxes[first], boxes[second])
-        bottom = min(boxes[first].bottom, boxes[second].bottom)
-        top = max(boxes[first].top, boxes[second].top)
-        x = free_x(wiring, low, high, bottom, top)
-        if x is None:
-            continue
-        crossed = [index for index, box in enumerate(boxes) if box.bottom >= bottom and box.top <= top
-                   and box.left + VIA2_INSET <= x <= box.right - VIA2_INSET]
-        riser(cell, wiring, x, [boxes[index] for index in crossed])
-        for index in crossed:
-            parent[root(index)] = root(first)
-    if len({root(index) for index in range(len(boxes))}) > 1:
-        raise ValueError(f"net {net}: no riser position joins all of its tracks")
-
-
-def drop(cell, track, x, ring):
-    """Met1 from a rail track straight down to the bottom side of its guard ring."""
-    side = ring.sides[0]
-    x0 = tech.snap_down(x - DROP / 2)
-    x1 = tech.snap(x0 + DROP)
-    rect(cell, tech.MET1, x0, side.top - tech.MET1_WIDTH, x1, track.top)
-    via_low = tech.snap_down(track.center().y - tech.VIA_SIZE / 2)
-    via1(cell, x0 + tech.MET1_VIA_ENCLOSURE_END, via_low, x1 - tech.MET1_VIA_ENCLOSURE_END,
-         via_low + tech.VIA_SIZE)
-
-
-# TOP CELL
-def bias(layout):
-    table = {group.name: group for group in devices.BIAS}
-    nmos = [group for group in devices.BIAS if not tech.is_pfet(group.unit.kind)]
-    pmos = [group for group in devices.BIAS if tech.is_pfet(group.unit.kind)]
-    vss = {group.b for group in nmos}
-    vdd = {group.b for group in pmos}
-    if len(vss) != 1 or len(vdd) != 1:
-        raise ValueError(f"bias: one bulk net per polarity expected, got {vss} and {vdd}")
-    vss, vdd = vss.pop(), vdd.pop()
-    top = layout.create_cell("bias")
-    wiring = Wiring()
-
-    # The diode leads so that it shares a source stripe with a trans unit. A diode in the middle
-    # would be moved to the end by the row tool anyway, and the diffusion broken as well.
-    units_n = unit_row(layout, "bias_nunits", in_turn(table["diode"], table["trans"]), dummies=True)
-    units_p = unit_row(layout, "bias_punits", centred(table["pref"], table["feed_nf"]), dummies=True)
-    cascodes = unit_row(layout, "bias_transc", in_turn(table["transc"]), dummies=False)
-    singles = {name: unit_row(layout, f"bias_{name}", in_turn(table[name]), dummies=False)
-               for name in ("diode_nf", "start", "feed_pc", "diode_pc")}
-
-    # NMOS BAND
-    nu = place("nunits", units_n, 0, 0)
-    t1 = table["trans"].d
-    t1_track = min(nu.tracks(t1), key=lambda box: box.bottom)
-    tc = place("transc", cascodes, nu.box.right + ROW_GAP, t1_track.top + TRACK_GAP)
-    extension = rect(top, tech.MET2, t1_track.right, t1_track.bottom, tc.box.right, t1_track.top)
-    wiring.add(t1, extension)
-    dnf = place("diode_nf", singles["diode_nf"], tc.box.right + ROW_GAP, nu.box.bottom)
-    st = place("start", singles["start"], dnf.box.left, nu.box.top, anchor="top")
-    fpc = place("feed_pc", singles["feed_pc"], dnf.box.right + ROW_GAP, nu.box.top, anchor="top")
-    if st.box.bottom < dnf.box.top + ROW_GAP or st.box.right > dnf.box.right:
-        raise ValueError("bias: start does not fit above diode_nf")
-    nband = [nu, tc, dnf, st, fpc]
-
-    # ibias line over the gate tracks
-    ibias = table["diode"].g
-    nu_gate = gate_track(nu)
-    on_line = [placed for placed in nband if placed.row.gates[0].finger.g == ibias]
-    end = max(gate_track(placed).right for placed in on_line)
-    line = rect(top, tech.MET2, nu_gate.left, nu_gate.bottom, end, nu_gate.top)
-    for placed in nband:
-        if placed not in on_line and placed.box.left < line.right and placed.box.top > line.bottom - TRACK_GAP:
-            raise ValueError(f"bias: {placed.name} reaches the {ibias} line")
-    wiring.add(ibias, line)
-
-    # PMOS BAND
-    pu = place("punits", units_p, 0, 0)
-    dpc = place("diode_pc", singles["diode_pc"], pu.box.right + ROW_GAP, pu.box.bottom)
-    pband = [pu, dpc]
-
-    # GUARD RINGS
-    # The bands share their right end, so diode_pc stands over feed_pc for the riser between them.
-    nbox = bounds([placed.box for placed in nband] + [line, extension])
-    pbox = bounds([placed.box for placed in pband])
-    left = min(nbox.left, pbox.left + nbox.right - pbox.right)
-    rings = {vss: guard.ring(top, db.DBox(left, nbox.bottom, nbox.right, nbox.top), vss, "p",
-                             clearance=RING_CLEARANCE)}
-    reach = RING_CLEARANCE + tech.IMPLANT_ENCLOSURE + guard.RING_WIDTH
-    rise = tech.snap_up(rings[vss].outer.top + RING_GAP + reach - pbox.bottom)
-    shift = db.DTrans(tech.snap(nbox.right - pbox.right), rise)
-    for placed in pband:
-        placed.trans = shift * placed.trans
-    for placed in nband + pband:
-        insert(top, placed)
-    pbox = shift * pbox
-    rings[vdd] = guard.ring(top, db.DBox(left, pbox.bottom, nbox.right, pbox.top), vdd, "n", clearance=RING_CLEARANCE)
-
-    # RAILS
-    for placed in nband + pband:
-        centers = placed.gate_centers()
-        for rail, ring in rings.items():
-            for track in placed.tracks(rail):
-                drop(top, track, centers[len(centers) // 2], ring)
-
-    # SIGNALS
-    for placed in nband + pband:
-        for net in placed.row.buses:
-            if net not in rings:
-                for box in placed.tracks(net):
-                    wiring.add(net, box)
-    for net in wiring.tracks:
-        join(top, wiring, net)
+    # Every track spans its stack, and the bands overlap, so the joins are straight met3
+    # verticals; the channel only bounds a jog that a change of floorplan might need.
+    regions = {band: region(block, at[band]) for band, block in blocks.items()}
+    channel = db.DBox(0, (at["pair"] * inputs.box).top, width, (at["pmos"] * pmos.box).bottom)
+    route(top, regions, channel)
 
     # PORT LABELS
-    for port in devices.BIAS_PORTS:
-        if port in rings:
-            side = rings[port].sides[0]
-            label(top, "met1", port, side.center().x, side.center().y)
+    rails = {nmos.extra["ring"].net: at["nmos"] * nmos.extra["ring"].sides[0],
+             pmos.extra["ring"].net: at["pmos"] * pmos.extra["ring"].sides[1]}
+    for port in ports:
+        if port in rails:
+            metal, box = "met1", rails[port]
         else:
-            box = max(wiring.tracks[port], key=lambda box: box.width())
-            label(top, "met2", port, box.center().x, box.center().y)
+            metal, box = next(((metal, box) for pins in regions.values() for net, metal, box in pins if net == port),
+                              (None, None))
+        if box is None:
+            raise ValueError(f"port {port} has no metal in the layout")
+        label(top, metal, port, box.center().x, box.center().y)
     return top
-
-
-def bounds(boxes):
-    total = db.DBox()
-    for box in boxes:
-        total += box
-    return total
 
 
 def main(argv):

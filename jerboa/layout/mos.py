@@ -1,9 +1,9 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
 from jerboa import tech
-from jerboa.layout.common import Block, cuts, label_buses, rect, unique_name, via1
+from jerboa.layout.common import DBU, Block, cuts, label_buses, layer_index, rect, unique_name, via1
 
 # ROW GEOMETRY, FROM THE DIFFUSION EDGE
 HEAD_WIDTH = tech.snap(tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE)
@@ -43,6 +43,8 @@ class Finger:
     d: str
     g: str
     s: str
+    w: float = None  # um; the row's own when None
+    l: float = None
 
 
 @dataclass
@@ -63,6 +65,7 @@ class Column:
     x0: float
     x1: float
     metal: bool = True  # contacted to met1 and dropped on its net's track
+    w: float = 0.0  # height of its diffusion
 
 
 @dataclass
@@ -85,7 +88,7 @@ class Row(Block):
 
     def finger_centers(self, predicate=lambda finger: True):
         """Centres of the real gates whose finger matches, in the row's own um."""
-        return [(slot.x + self.l / 2, self.w / 2) for slot in self.gates if predicate(slot.finger)]
+        return [(slot.x + slot.length / 2, slot.finger.w / 2) for slot in self.gates if predicate(slot.finger)]
 
 
 def check(kind, w, l, fingers):
@@ -108,7 +111,7 @@ def check(kind, w, l, fingers):
 def _islands(fingers):
     islands = []
     for index, finger in enumerate(fingers):
-        if islands:
+        if islands and islands[-1][-1].finger.w == finger.w:
             right = islands[-1][-1].right
             if right == finger.s:
                 islands[-1].append(Slot(finger, finger.s, finger.d))
@@ -117,7 +120,8 @@ def _islands(fingers):
                 islands[-1].append(Slot(finger, finger.d, finger.s))
                 continue
         following = fingers[index + 1] if index + 1 < len(fingers) else None
-        if following and finger.s in (following.s, following.d) and finger.d not in (following.s, following.d):
+        shared = following and following.w == finger.w and finger.s in (following.s, following.d)
+        if shared and finger.d not in (following.s, following.d):
             islands.append([Slot(finger, finger.d, finger.s)])
         else:
             islands.append([Slot(finger, finger.s, finger.d)])
@@ -153,13 +157,13 @@ def _arrange(fingers, dummies):
     # on one net and sign-off drops it; beside a drain it stands on diffusion of its own.
     first, last = islands[0][0], islands[-1][-1]
     net = first.finger.s
-    dummy = Slot(Finger(net, net, net), net, net, dummy=True)
+    dummy = Slot(Finger(net, net, net, first.finger.w), net, net, dummy=True)
     if first.left == net:
         islands[0].insert(0, dummy)
     else:
         islands.insert(0, [dummy])
     net = last.finger.s
-    dummy = Slot(Finger(net, net, net), net, net, dummy=True)
+    dummy = Slot(Finger(net, net, net, last.finger.w), net, net, dummy=True)
     if last.right == net:
         islands[-1].append(dummy)
     else:
@@ -173,7 +177,8 @@ def _gate_groups(slots):
     for slot in slots:
         if slot.dummy:
             groups.append(None)
-        elif groups and groups[-1] is not None and groups[-1][0].finger.g == slot.finger.g:
+        elif groups and groups[-1] is not None and groups[-1][0].finger.g == slot.finger.g \
+                and groups[-1][0].finger.w == slot.finger.w:
             groups[-1].append(slot)
         else:
             groups.append([slot])
@@ -190,12 +195,19 @@ def row(layout, name, kind, w, l, fingers, dummies=True, sd_order=None, gate_ord
         dummy_l=None):
     """One row of fingers, each a Finger(d, g, s), drawn left to right.
 
-    Neighbours share a stripe wherever a net allows; elsewhere the diffusion breaks. Source and
-    drain nets run on met2 tracks below the row and gate nets on met2 tracks above it, the first
-    of each order nearest the row. Dummies are l long unless dummy_l says otherwise. Returns a
-    Row whose buses are those tracks.
+    Neighbours share a stripe wherever a net allows; elsewhere the diffusion breaks. A finger may
+    have a w and l of its own; the diffusion also breaks where w changes, and all diffusion
+    starts at y = 0. Source and drain nets run on met2 tracks below the row and gate nets on met2
+    tracks above the widest finger, the first of each order nearest the row. Dummies are l long
+    unless dummy_l says otherwise, as wide as the finger beside them. Returns a Row whose buses
+    are those tracks.
     """
     check(kind, w, l, len(fingers) if fingers else 0)
+    fingers = [replace(finger, w=w if finger.w is None else finger.w, l=l if finger.l is None else finger.l)
+               for finger in fingers]
+    for finger in fingers:
+        if (finger.w, finger.l) != (w, l):
+            check(kind, finger.w, finger.l, 1)
     dummy_l = l if dummy_l is None else dummy_l
     if dummies:
         try:
@@ -207,8 +219,8 @@ def row(layout, name, kind, w, l, fingers, dummies=True, sd_order=None, gate_ord
     if not tech.on_grid(track):
         raise ValueError(f"track width {track} um must lie on the {tech.GRID} um grid")
     cell = layout.create_cell(unique_name(layout, name))
-    sd = sd_width(l)
-    islands = _arrange(list(fingers), dummies)
+    sd = sd_width(min(finger.l for finger in fingers))
+    islands = _arrange(fingers, dummies)
 
     # X PLACEMENT
     slots, columns, diffusion = [], [], []
@@ -217,24 +229,26 @@ def row(layout, name, kind, w, l, fingers, dummies=True, sd_order=None, gate_ord
         if index:
             x = tech.snap(x + tech.DIFF_SPACE)
         start = x
+        height = island[0].finger.w
         beside = [[island[0]]] + [[slot] for slot in island]
         for position in range(1, len(island)):
             beside[position].append(island[position])
         contacted = [any(not slot.dummy for slot in around) for around in beside]
         if not any(contacted):
             contacted[0] = True
-        columns.append(Column(island[0].left, x, tech.snap(x + sd), metal=contacted[0]))
+        columns.append(Column(island[0].left, x, tech.snap(x + sd), metal=contacted[0], w=height))
         x = tech.snap(x + sd)
         for position, slot in enumerate(island):
             slot.x = x
-            slot.length = dummy_l if slot.dummy else l
+            slot.length = dummy_l if slot.dummy else slot.finger.l
             slots.append(slot)
             x = tech.snap(x + slot.length)
-            columns.append(Column(slot.right, x, tech.snap(x + sd), metal=contacted[position + 1]))
+            columns.append(Column(slot.right, x, tech.snap(x + sd), metal=contacted[position + 1], w=height))
             x = tech.snap(x + sd)
-        diffusion.append(db.DBox(start, 0, x, w))
+        diffusion.append(db.DBox(start, 0, x, height))
 
-    body = Row(cell=cell, kind=kind, w=w, l=l, slots=slots, columns=columns, islands=diffusion)
+    widest = max(box.height() for box in diffusion)
+    body = Row(cell=cell, kind=kind, w=widest, l=l, slots=slots, columns=columns, islands=diffusion)
     _draw_diffusion(body)
     _draw_gates(body)
     _draw_dummies(body)
@@ -251,10 +265,20 @@ def _span(body):
 def _draw_diffusion(body):
     cell, w = body.cell, body.w
     for box in body.islands:
-        rect(cell, tech.DIFF, box.left, 0, box.right, w)
+        rect(cell, tech.DIFF, box.left, 0, box.right, box.top)
     left, right = _span(body)
     grow = tech.IMPLANT_ENCLOSURE
-    rect(cell, tech.PSDM if tech.is_pfet(body.kind) else tech.NSDM, left - grow, -grow, right + grow, w + grow)
+    implant = tech.PSDM if tech.is_pfet(body.kind) else tech.NSDM
+
+    # The implant steps down over a narrower island, since it must keep licon.9 from the poly
+    # contacts there. Bridges between islands keep it one shape.
+    shape = db.Region()
+    for box in body.islands:
+        shape.insert(db.DBox(box.left - grow, -grow, box.right + grow, box.top + grow).to_itype(DBU))
+    for first, second in zip(body.islands, body.islands[1:]):
+        shape.insert(db.DBox(first.right, -grow, second.left, min(first.top, second.top) + grow).to_itype(DBU))
+    for polygon in shape.merged().each():
+        cell.shapes(layer_index(cell.layout(), implant)).insert(polygon)
     if tech.is_lvt(body.kind):
         grow = tech.VT_GATE_ENCLOSURE
         rect(cell, tech.LVTN, left - grow, -grow, right + grow, w + grow)
@@ -268,14 +292,15 @@ def _head_span(x0, x1):
 
 
 def _draw_gates(body):
-    cell, w, l = body.cell, body.w, body.l
+    cell = body.cell
     for slot in body.gates:
-        rect(cell, tech.POLY, slot.x, -tech.POLY_ENDCAP, slot.x + l, w + HEAD_HIGH)
+        rect(cell, tech.POLY, slot.x, -tech.POLY_ENDCAP, slot.x + slot.length, slot.finger.w + HEAD_HIGH)
 
     # POLY STRAPS AND CONTACTS
-    heads = [(group, *_head_span(group[0].x, group[-1].x + l)) for group in _gate_groups(body.slots)]
-    low, high = w + HEAD_GAP, w + HEAD_GAP + tech.LICON_SIZE
-    for group, x0, x1 in heads:
+    heads = [(group[0].finger.w, *_head_span(group[0].x, group[-1].x + group[-1].length), group)
+             for group in _gate_groups(body.slots)]
+    for w, x0, x1, group in heads:
+        low, high = w + HEAD_GAP, w + HEAD_GAP + tech.LICON_SIZE
         rect(cell, tech.POLY, x0, w + HEAD_LOW, x1, w + HEAD_HIGH)
         cx0, cx1 = x0 + tech.LICON_POLY_ENCLOSURE, x1 - tech.LICON_POLY_ENCLOSURE
         cuts(cell, tech.LICON1, cx0, low, cx1, high, tech.LICON_SIZE, tech.LICON_SPACE)
@@ -284,11 +309,18 @@ def _draw_gates(body):
         strap = rect(cell, tech.MET1, x0 + HEAD_LI_INSET, w + STRAP_MET1_LOW, x1 - HEAD_LI_INSET, w + STRAP_MET1_HIGH)
         body.straps.append((group[0].finger.g, strap))
 
-    # One npc bar over every head, since pieces closer than npc.2 would have to merge anyway.
-    if heads:
-        grow = tech.NPC_LICON_ENCLOSURE - tech.LICON_POLY_ENCLOSURE
-        rect(cell, tech.NPC, heads[0][1] - grow, low - tech.NPC_LICON_ENCLOSURE, heads[-1][2] + grow,
-             high + tech.NPC_LICON_ENCLOSURE)
+    # One npc bar over every run of heads at one height, since pieces closer than npc.2 would
+    # have to merge anyway. Runs at different heights are a whole island apart.
+    grow = tech.NPC_LICON_ENCLOSURE - tech.LICON_POLY_ENCLOSURE
+    runs = []
+    for w, x0, x1, _ in heads:
+        if runs and runs[-1][0] == w:
+            runs[-1][2] = x1
+        else:
+            runs.append([w, x0, x1])
+    for w, x0, x1 in runs:
+        rect(cell, tech.NPC, x0 - grow, w + HEAD_GAP - tech.NPC_LICON_ENCLOSURE, x1 + grow,
+             w + HEAD_GAP + tech.LICON_SIZE + tech.NPC_LICON_ENCLOSURE)
 
 
 def _stripe_li(column):
@@ -298,10 +330,10 @@ def _stripe_li(column):
 
 def _draw_dummies(body):
     """Dummy gates are contacted below the row and tied by li to the stripes on both sides."""
-    cell, w = body.cell, body.w
+    cell = body.cell
     for slot in body.dummies:
         end = slot.x + slot.length
-        rect(cell, tech.POLY, slot.x, -HEAD_HIGH, end, w + tech.POLY_ENDCAP)
+        rect(cell, tech.POLY, slot.x, -HEAD_HIGH, end, slot.finger.w + tech.POLY_ENDCAP)
         x0, x1 = _head_span(slot.x, end)
         rect(cell, tech.POLY, x0, -HEAD_HIGH, x1, -HEAD_LOW)
         cx0, cx1 = x0 + tech.LICON_POLY_ENCLOSURE, x1 - tech.LICON_POLY_ENCLOSURE
@@ -320,12 +352,13 @@ def _track_space(track):
 
 
 def _draw_columns(body, order, track):
-    cell, w = body.cell, body.w
+    cell = body.cell
     edges = {tech.snap(slot.x) for slot in body.dummies} | {tech.snap(slot.x + slot.length) for slot in body.dummies}
 
     # STRIPE CONTACTS
     stripes = []
     for column in body.columns:
+        w = column.w
         cx0, cx1 = _stripe_li(column)
         cuts(cell, tech.LICON1, cx0, COLUMN_LICON_MARGIN, cx1, w - COLUMN_LICON_MARGIN, tech.LICON_SIZE,
              tech.LICON_SPACE)
@@ -348,7 +381,7 @@ def _draw_columns(body, order, track):
         body.add_bus(net, "met2", tracks[net])
     for column, mx0, mx1 in stripes:
         via_low = tech.snap_down(tracks[column.net].center().y - tech.VIA_SIZE / 2)
-        rect(cell, tech.MET1, mx0, via_low - tech.MET1_VIA_ENCLOSURE_END, mx1, w)
+        rect(cell, tech.MET1, mx0, via_low - tech.MET1_VIA_ENCLOSURE_END, mx1, column.w)
         via1(cell, mx0 + tech.MET1_VIA_ENCLOSURE, via_low, mx1 - tech.MET1_VIA_ENCLOSURE, via_low + tech.VIA_SIZE)
 
 
@@ -363,10 +396,12 @@ def _draw_gate_tracks(body, order, track):
         body.add_bus(net, "met2", tracks[net])
 
     # RISERS FROM EACH STRAP
+    # A strap below the widest finger rises on a narrow riser in its middle, or the full strap
+    # would make wide metal next to the stripe ends.
     for net, strap in body.straps:
         via_low = tech.snap_down(tracks[net].center().y - tech.VIA_SIZE / 2)
         x0, x1 = strap.left, strap.right
-        if x1 - x0 < RISER_MET1:
+        if x1 - x0 < RISER_MET1 or strap.bottom < w + STRAP_MET1_LOW - 1e-6:
             x0 = tech.snap_down((x0 + x1) / 2 - RISER_MET1 / 2)
             x1 = tech.snap(x0 + RISER_MET1)
         rect(cell, tech.MET1, x0, strap.bottom, x1, via_low + tech.VIA_SIZE + tech.MET1_VIA_ENCLOSURE_END)
