@@ -81,12 +81,12 @@ def test_headroom_fails_on_an_unreadable_margin():
     assert sizing.headroom_failures({("trans", "tt 1u"): math.nan}, {})
 
 
-def test_headroom_exempts_only_diodes_and_start():
+def test_headroom_exempts_only_diodes():
     exempt = sizing.exemptions(devices.BIAS) | sizing.exemptions(devices.OTA)
-    assert {"start", "diode", "pref", "diode_nf", "diode_pc", "load_rep"} == set(exempt)
-    assert all(group.d == group.g for group in devices.BIAS + devices.OTA if group.name in exempt and group.name != "start")
-    margins = {("diode", "tt 1u"): -0.2, ("start", "tt 1u"): -0.3, ("trans", "tt 1u"): 0.2}
-    assert sizing.headroom_failures(margins, exempt) == []
+    assert {"diode", "pref", "diode_nf", "diode_pc", "load_rep"} == set(exempt)
+    assert all(group.d == group.g for group in devices.BIAS + devices.OTA if group.name in exempt)
+    margins = {("diode", "tt 1u"): -0.2, ("rsink", "tt 1u"): -0.3, ("trans", "tt 1u"): 0.2}
+    assert sizing.headroom_failures(margins, exempt) == [("rsink", "tt 1u", -0.3)]
 
 
 def test_excess_phase_just_past_the_budget_fails():
@@ -214,8 +214,8 @@ def test_bench_port_without_a_net_raises():
     with pytest.raises(sizing.SizingError, match="vbnc"):
         sizing.subcircuit("xo", "ota", devices.OTA_PORTS + ("vbnc",), sizing.OTA_NETS)
     deck = sizing.bench(nominal, ibias=(1e-6,), ac=False)
-    assert "xo vcm out out vbp vbpc ibias vbnf vdd 0 ota" in deck
-    assert "xgb gibias gvbp gvbpc gvbnf vdd 0 bias" in deck
+    assert "xo vcm out out vbp vbpc vbn vbnf vdd 0 ota" in deck
+    assert "xgb gibias gvbp gvbpc gvbn gvbnf vcm vdd 0 bias" in deck
 
 
 def test_measured_offset_spread_reads_mean_and_sigma(tmp_path):
@@ -342,8 +342,8 @@ def test_stale_netlist_raises(tmp_path):
 OFFSET_MISS = "worst-corner offset at 1 uA"
 
 
-def test_listed_misses_name_the_worst_corner_offset_at_both_ends():
-    assert sizing.LISTED_MISSES == tuple(f"worst-corner offset at {ibias * 1e6:g} uA" for ibias in sizing.IBIAS)
+def test_no_miss_is_listed_while_every_budget_holds():
+    assert sizing.LISTED_MISSES == ()
 
 
 def test_listed_miss_does_not_fail_the_run():
@@ -383,17 +383,38 @@ def test_check_named_twice_raises():
     [((False, False, True), 0), ((False, True, True), 1), ((False, False, False), 1)],
 )
 def test_exit_code_ignores_only_listed_misses(monkeypatch, tmp_path, passed, code):
-    names = sizing.LISTED_MISSES + ("headroom of trans",)
-    results = [sizing.Outcome(name, value) for name, value in zip(names, passed)]
-    monkeypatch.setattr(sizing.report, "report", lambda args: sizing.verdict(results))
+    listed = tuple(f"worst-corner offset at {ibias * 1e6:g} uA" for ibias in sizing.IBIAS)
+    results = [sizing.Outcome(name, value) for name, value in zip(listed + ("headroom of trans",), passed)]
+    monkeypatch.setattr(sizing.report, "report", lambda args: sizing.verdict(results, listed=listed))
     assert sizing.main(["--build", str(tmp_path)]) == code
 
 
 # CURRENTS AND MATCHING
 def test_tail_ratio_follows_the_unit_counts():
     assert sizing.currents(1e-6).tail == pytest.approx(3e-6)
-    assert sizing.currents(1e-6).trans == pytest.approx(4e-6)
-    assert sizing.currents(1e-6, bias=with_counts(devices.BIAS, pref=12)).tail == pytest.approx(2e-6)
+    assert sizing.currents(1e-6).trans == pytest.approx(0.5e-6)
+    assert sizing.currents(1e-6, bias=with_counts(devices.BIAS, pref=2)).tail == pytest.approx(1.5e-6)
+
+
+def test_sinks_carry_the_replica_current():
+    flows = sizing.currents(1e-6)
+    assert flows.sink == pytest.approx(flows.pair + flows.source)
+    assert flows.replica_side == pytest.approx(0.5e-6)
+
+
+def test_replica_out_of_the_ota_ratio_raises():
+    with pytest.raises(sizing.SizingError, match="differs"):
+        sizing.currents(1e-6, bias=with_counts(devices.BIAS, rsrc=5, rsink=4))
+    with pytest.raises(sizing.SizingError, match="differs"):
+        sizing.currents(1e-6, bias=with_counts(devices.BIAS, rtail=6, rpair=64, rsink=6))
+    with pytest.raises(sizing.SizingError, match="density"):
+        sizing.currents(1e-6, bias=with_counts(devices.BIAS, rpair=16))
+
+
+def test_sink_off_the_replica_line_raises():
+    bias = tuple(dataclasses.replace(group, g="ibias") if group.name == "rsink" else group for group in devices.BIAS)
+    with pytest.raises(sizing.SizingError, match="vbn"):
+        sizing.currents(1e-6, bias=bias)
 
 
 def test_kit_matching_coefficients():
@@ -413,27 +434,21 @@ def offset_terms(table, ibias=1e-6, ota=devices.OTA, bias=devices.BIAS):
     return {term.name: term.value for term in budget.terms}
 
 
-def test_translation_term_is_four_epsilon_over_gm_id(table):
+def test_replica_sink_counts_double(table):
     coefficients = sizing.pelgrom()
     flows = sizing.currents(1e-6)
-    trans = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(400)
-    pref = table.at(devices.PU, flows.pmos_unit)["gm_id"] * coefficients["pfet_01v8_lvt"] / math.sqrt(1696)
-    gm_id = sizing.predict_gm(table, 1e-6).gm_id
-    assert offset_terms(table)["nmos to pmos translation"] == pytest.approx(4 * math.hypot(trans, pref) / gm_id)
-
-
-def test_sink_error_counts_double(table):
-    coefficients = sizing.pelgrom()
-    flows = sizing.currents(1e-6)
-    sink = table.at(devices.NU, flows.nmos_unit)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(300)
+    shift = table.at(devices.NU, flows.sink / 3)["gm_id"] * coefficients["nfet_01v8"] / math.sqrt(300)
     gm_dev = sizing.predict_gm(table, 1e-6).gm_dev
-    assert offset_terms(table)["folding sink"] == pytest.approx(2 * flows.sink * sink / gm_dev)
+    terms = offset_terms(table)
+    assert terms["replica sink"] == pytest.approx(2 * flows.sink * shift / gm_dev)
+    assert terms["sink"] == pytest.approx(terms["replica sink"])
 
 
-def test_reference_diode_cancels_only_while_the_output_balances(table):
-    assert offset_terms(table)["nmos reference"] == pytest.approx(0, abs=1e-12)
-    bias = with_counts(devices.BIAS, pref=6)
-    assert offset_terms(table, bias=bias)["nmos reference"] > 1e-5
+def test_replica_pmos_groups_share_the_sink_weight(table):
+    terms = offset_terms(table)
+    assert terms["replica tail"] == pytest.approx(terms["replica source"])
+    assert terms["replica tail"] == pytest.approx(terms["source"])
+    assert "nmos to pmos translation" not in terms
 
 
 def test_balanced_halves_leave_only_the_tail_in_gm_mismatch(table):
@@ -468,3 +483,79 @@ def test_predicted_gm_matches_an_op_of_the_pair(table):
     assert sizing.gm_agrees(predicted, simulated)
     assert not sizing.gm_agrees(2 * predicted, simulated)
     assert not sizing.gm_agrees(predicted / 2, simulated)
+
+
+# CORNERS OF THE SIGN-OFF VALUES
+def test_measured_spread_picks_its_corner_in_either_order(tmp_path):
+    lines = (CASES / "signoff_corner_values.csv").read_text().splitlines()
+    for order, rows in enumerate((lines[1:], lines[:0:-1])):
+        folder = tmp_path / str(order)
+        folder.mkdir()
+        path, netlists = measured_values(folder, text="\n".join(lines[:1] + rows) + "\n")
+        tt = sizing.measured_spread("offset", path, netlists)
+        cold = sizing.measured_spread("offset", path, netlists, corner="ss_cold")
+        assert tt.sigma == pytest.approx((3.4053468139864167 + 3.276647955341283) / 6 * 1e-3)
+        assert cold.sigma == pytest.approx((3.756505532393525 + 3.574908214070858) / 6 * 1e-3)
+        assert cold.corner == "ss_cold"
+
+
+def test_measured_spread_at_a_corner_not_run_raises(tmp_path):
+    path, netlists = measured_values(tmp_path, "signoff_corner_values.csv")
+    with pytest.raises(sizing.MeasurementError, match="no offset row at nokit"):
+        sizing.measured_spread("offset", path, netlists, corner="nokit")
+
+
+def test_measured_supply_is_read_at_its_corner(tmp_path):
+    path, netlists = measured_values(tmp_path, "signoff_corner_values.csv")
+    assert sizing.measured_value("supply", path, netlists) == pytest.approx(36.10623689e-6)
+    assert sizing.measured_value("supply", path, netlists, corner="ff_hot") == pytest.approx(37.253950854e-6)
+
+
+def test_measured_supply_missing_or_doubled_raises(tmp_path):
+    text = (CASES / "signoff_corner_values.csv").read_text()
+    path, netlists = measured_values(tmp_path, "signoff_corner_values.csv")
+    with pytest.raises(sizing.MeasurementError, match="0 values of supply at sf_cold"):
+        sizing.measured_value("supply", path, netlists, corner="sf_cold")
+    with pytest.raises(sizing.MeasurementError, match="2 values"):
+        sizing.measured_value("startup", path, netlists)
+    folder = tmp_path / "garbled"
+    folder.mkdir()
+    path, netlists = measured_values(folder, text=text.replace("supply,tt,36.10623689", "supply,tt,36.1o623689"))
+    with pytest.raises(sizing.MeasurementError, match="unreadable value"):
+        sizing.measured_value("supply", path, netlists)
+
+
+# SYSTEMATIC OFFSET AND SUPPLY
+def test_systematic_offset_just_past_the_limit_fails_in_either_sign():
+    offsets = {"tt": 0.4995e-3, "ss_cold": -0.4995e-3}
+    assert sizing.systematic_failures(offsets) == []
+    offsets = {"tt": 0.5005e-3, "ss_cold": -0.5005e-3, "fs": 0.1e-3}
+    assert sizing.systematic_failures(offsets) == [("tt", 0.5005e-3), ("ss_cold", -0.5005e-3)]
+
+
+def test_unreadable_systematic_offset_fails():
+    (failure,) = sizing.systematic_failures({"tt": math.nan})
+    assert failure[0] == "tt" and math.isnan(failure[1])
+
+
+def test_supply_just_past_the_limit_fails():
+    assert sizing.supply_within(39.99e-6)
+    assert not sizing.supply_within(40.01e-6)
+
+
+def test_supply_comparison_rejects_a_factor_of_two_in_either_order():
+    assert sizing.supply_agrees(39.41e-6, 36.11e-6)
+    assert not sizing.supply_agrees(39.41e-6, 2 * 36.11e-6)
+    assert not sizing.supply_agrees(2 * 39.41e-6, 36.11e-6)
+    assert not sizing.supply_agrees(39.41e-6, 0.849 * 39.41e-6)
+    assert sizing.supply_agrees(39.41e-6, 0.851 * 39.41e-6)
+    with pytest.raises(sizing.SizingError):
+        sizing.supply_agrees(39.41e-6, 0.0)
+
+
+def test_supply_sum_counts_each_branch_once():
+    flows = sizing.currents(2.67e-6)
+    ota = flows.tail + flows.source + (2 * 2.67e-6 - flows.pair)
+    bias = flows.trans + flows.replica_tail + flows.replica_source + flows.feeds
+    assert flows.total == pytest.approx(2 * ota + bias + 2.67e-6)
+    assert flows.total == pytest.approx(14.76 * 2.67e-6, rel=1e-3)

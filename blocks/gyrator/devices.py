@@ -88,10 +88,10 @@ BIAS = (
     Group("rfold", NC, 3, "vbn", "vbnf", "rf", "vss"),
     Group("rsrc", PU, 3, "rp", "vbp", "vdd", "vdd"),
     Group("rsrcc", PC, 3, "vbn", "vbpc", "rp", "vdd"),
-    Group("feed_nf", Unit("pfet_01v8_lvt", 5.3, 20.0), 1, "vbnf", "vbp", "vdd", "vdd"),
-    Group("diode_nf", Unit("nfet_01v8", 0.85, 20.0), 1, "vbnf", "vbnf", "vss", "vss"),
-    Group("feed_pc", Unit("nfet_01v8", 1.25, 20.0), 1, "vbpc", "ibias", "vss", "vss"),
-    Group("diode_pc", Unit("pfet_01v8_lvt", 0.42, 9.0), 1, "vbpc", "vbpc", "vdd", "vdd"),
+    Group("feed_nf", Unit("pfet_01v8_lvt", 2.9, 20.0), 1, "vbnf", "vbp", "vdd", "vdd"),
+    Group("diode_nf", Unit("nfet_01v8", 0.5, 20.0), 1, "vbnf", "vbnf", "vss", "vss"),
+    Group("feed_pc", Unit("nfet_01v8", 0.625, 20.0), 1, "vbpc", "ibias", "vss", "vss"),
+    Group("diode_pc", Unit("pfet_01v8_lvt", 0.42, 18.0), 1, "vbpc", "vbpc", "vdd", "vdd"),
 )
 
 

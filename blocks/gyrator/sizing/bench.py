@@ -30,13 +30,15 @@ def expected_devices(cells=(("xo", devices.OTA), ("xb", devices.BIAS))):
     ]
 
 
-BIAS_NETS = {"ibias": "ibias", "vbp": "vbp", "vbpc": "vbpc", "vbnf": "vbnf", "vdd": "vdd", "vss": "0"}
-OTA_NETS = {"vbp": "vbp", "vbpc": "vbpc", "vbn": "ibias", "vbnf": "vbnf", "vdd": "vdd", "vss": "0"}
-SUPPLY_NETS = ("vdd", "0")
+BIAS_NETS = {
+    "ibias": "ibias", "vbp": "vbp", "vbpc": "vbpc", "vbn": "vbn", "vbnf": "vbnf", "vcm": "vcm", "vdd": "vdd", "vss": "0",
+}
+OTA_NETS = {"vbp": "vbp", "vbpc": "vbpc", "vbn": "vbn", "vbnf": "vbnf", "vdd": "vdd", "vss": "0"}
+SHARED_NETS = ("vdd", "0", "vcm")
 
 
 def renamed(nets, prefix):
-    return {port: net if net in SUPPLY_NETS else prefix + net for port, net in nets.items()}
+    return {port: net if net in SHARED_NETS else prefix + net for port, net in nets.items()}
 
 
 def subcircuit(name, cell, ports, nets):

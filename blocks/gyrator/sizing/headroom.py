@@ -1,13 +1,10 @@
 from blocks.gyrator.sizing.bench import instances
-from blocks.gyrator.sizing.config import HEADROOM_LIMIT, START
+from blocks.gyrator.sizing.config import HEADROOM_LIMIT
 
 
 # HEADROOM
 def exemptions(groups):
-    exempt = {entry.name: "diode-connected" for entry in groups if entry.d == entry.g}
-    if any(entry.name == START for entry in groups):
-        exempt[START] = "start-up, off once biased"
-    return exempt
+    return {entry.name: "diode-connected" for entry in groups if entry.d == entry.g}
 
 
 def margins(point, cell, groups):

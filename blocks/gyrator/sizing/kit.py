@@ -15,7 +15,8 @@ class Corner:
     temp: float
 
 
-CROSSINGS = (Corner("ff_hot_1v62", "ff", 1.62, 125.0),)
+# supply crossed with process and temperature
+CROSSINGS = (Corner("ff_hot_1v62", "ff", 1.62, 125.0), Corner("ss_cold_1v98", "ss", 1.98, -40.0))
 
 
 # KIT AND LOCK

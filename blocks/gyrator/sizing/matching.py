@@ -5,7 +5,7 @@ from pathlib import Path
 
 from blocks.gyrator import devices
 from blocks.gyrator.sizing.config import (
-    DIODE, GM_MISMATCH_LIMIT, OFFSET_LIMIT, PAIR_OUT, PAIR_REPLICA, PMOS_REFERENCE, SINK, SOURCE, TAIL, TRANSLATION,
+    GM_MISMATCH_LIMIT, OFFSET_LIMIT, PAIR_OUT, PAIR_REPLICA, REPLICA_SINK, REPLICA_SOURCE, REPLICA_TAIL, SINK, SOURCE, TAIL,
 )
 from blocks.gyrator.sizing.currents import currents, group
 from blocks.gyrator.sizing.errors import SizingError
@@ -84,53 +84,51 @@ def offset_budget(table, coefficients, ibias, mean, ota=devices.OTA, bias=device
     flows = currents(ibias, ota, bias)
     pair, replica = group(ota, PAIR_OUT), group(ota, PAIR_REPLICA)
     tail, sink, source = (group(ota, name) for name in (TAIL, SINK, SOURCE))
-    diode, trans, pref = (group(bias, name) for name in (DIODE, TRANSLATION, PMOS_REFERENCE))
+    replica_tail, replica_sink, replica_source = (group(bias, name) for name in (REPLICA_TAIL, REPLICA_SINK, REPLICA_SOURCE))
     gm_dev = predict_gm(table, ibias, ota, bias).gm_dev
+    sink_unit = flows.sink / sink.count
     gm_ids = {
         entry.name: table.at(entry.unit, unit_current)["gm_id"]
         for entry, unit_current in (
-            (diode, flows.nmos_unit), (sink, flows.nmos_unit), (trans, flows.nmos_unit),
-            (pref, flows.pmos_unit), (tail, flows.pmos_unit), (source, flows.pmos_unit),
+            (sink, sink_unit), (replica_sink, sink_unit),
+            (tail, flows.pmos_unit), (source, flows.pmos_unit),
+            (replica_tail, flows.pmos_unit), (replica_source, flows.pmos_unit),
         )
     }
 
     def shift(entry):
         return gm_ids[entry.name] * threshold_sigma(coefficients[entry.unit.kind], entry.area)
 
-    # One term per group threshold, so that a shared reference is counted once with its net weight.
     # The buffer holds the output half of the pair at sink - source, which puts
-    # 2 dI_sink - 2 dI_source - dI_tail across the pair; trans and pref scale tail and source alike.
+    # 2 dI_sink - 2 dI_source - dI_tail across the pair. The sinks follow the replica, so a replica
+    # group moves them by its share of the replica current; the pmos reference scales every pmos
+    # group and, through the replica, the sinks alike, and drops out.
+    replica_current = flows.replica_tail + flows.replica_source
     weights = {
         "tail": flows.tail,
         "sink": 2 * flows.sink,
         "source": 2 * flows.source,
-        "translation": flows.tail + 2 * flows.source,
-        "reference": 2 * flows.sink - flows.tail - 2 * flows.source,
+        "replica tail": 2 * flows.sink * flows.replica_tail / replica_current,
+        "replica source": 2 * flows.sink * flows.replica_source / replica_current,
+        "replica sink": 2 * flows.sink,
     }
 
     def refer(weight, relative):
         return abs(weight) * relative / gm_dev
 
-    def times(weight):
-        return f"weight {weight / ibias:g} ibias"
+    def term(title, entry):
+        weight = weights[title]
+        return Term(title, refer(weight, shift(entry)), f"{entry.name} {shift(entry):.3%}, weight {weight / ibias:g} ibias")
 
-    translation = math.hypot(shift(trans), shift(pref))
     pair_sigma = coefficients[pair.unit.kind] * math.sqrt(1 / pair.area + 1 / replica.area)
     terms = (
         Term("pair threshold", pair_sigma, f"{pair.area:.0f} and {replica.area:.0f} um2"),
-        Term("tail", refer(weights["tail"], shift(tail)), f"{tail.name} {shift(tail):.3%}, {times(weights['tail'])}"),
-        Term("folding sink", refer(weights["sink"], shift(sink)), f"{sink.name} {shift(sink):.3%}, {times(weights['sink'])}"),
-        Term("pmos source", refer(weights["source"], shift(source)), f"{source.name} {shift(source):.3%}, {times(weights['source'])}"),
-        Term(
-            "nmos to pmos translation",
-            refer(weights["translation"], translation),
-            f"{trans.name} {shift(trans):.3%} and {pref.name} {shift(pref):.3%}, {times(weights['translation'])}",
-        ),
-        Term(
-            "nmos reference",
-            refer(weights["reference"], shift(diode)),
-            f"{diode.name} {shift(diode):.3%}, {times(weights['reference'])}",
-        ),
+        term("tail", tail),
+        term("sink", sink),
+        term("source", source),
+        term("replica tail", replica_tail),
+        term("replica source", replica_source),
+        term("replica sink", replica_sink),
     )
     return OffsetBudget(ibias, terms, mean)
 
@@ -155,7 +153,7 @@ def gm_mismatch_budget(table, coefficients, ibias, pair_currents=None, ota=devic
     replica_weight = share_replica * k_replica / replica_current
     mirrors = (
         (tail, flows.pmos_unit, flows.tail * replica_weight),
-        (sink, flows.nmos_unit, flows.sink * (out_weight - replica_weight)),
+        (sink, flows.sink / sink.count, flows.sink * (out_weight - replica_weight)),
         (source, flows.pmos_unit, flows.source * (replica_weight - out_weight)),
     )
 

@@ -19,7 +19,7 @@ class Spread:
     mean: float = None
 
 
-UNITS = {"mV": 1e-3, "%": 1e-2}
+UNITS = {"mV": 1e-3, "%": 1e-2, "uA": 1e-6}
 WHERE = re.compile(r"(\w+), (3sigma|sigma) of (\d+) samples")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -37,8 +37,8 @@ def check_fresh(path, netlists=NETLISTS, cells=("ota", "bias")):
             raise MeasurementError(f"{path}: older than {netlist}, run make signoff-gyrator")
 
 
-def measured_spread(row, path=MEASURED, netlists=NETLISTS):
-    """Sigma of one spec row of the gyrator sign-off, after extraction; a 3sigma row also gives the mean."""
+def measured_rows(row, path=MEASURED, netlists=NETLISTS):
+    """Rows of one spec row of the gyrator sign-off measured after extraction."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: not found, run make signoff-gyrator")
@@ -57,27 +57,50 @@ def measured_spread(row, path=MEASURED, netlists=NETLISTS):
     if not extracted:
         kinds = ", ".join(sorted({str(entry["netlist"]) for entry in rows}))
         raise MeasurementError(f"{path}: {row} measured on {kinds} only, not after extraction")
+    return extracted
+
+
+def scaled(entry, row, path):
+    scale = UNITS.get(entry.get("unit"))
+    if scale is None:
+        raise MeasurementError(f"{path}: unreadable {row} row {entry!r}")
+    try:
+        return number(entry["value"], f"{path} {row} value") * scale
+    except NgspiceError as error:
+        raise MeasurementError(str(error)) from error
+
+
+def measured_spread(row, path=MEASURED, netlists=NETLISTS, corner="tt"):
+    """Sigma of one Monte Carlo row at one corner; a 3sigma row also gives the mean."""
     found = set()
     values = []
-    for entry in extracted:
+    for entry in measured_rows(row, path, netlists):
         match = WHERE.fullmatch(entry.get("where") or "")
-        scale = UNITS.get(entry.get("unit"))
-        if not match or scale is None:
+        if not match:
             raise MeasurementError(f"{path}: unreadable {row} row {entry!r}")
+        if match.group(1) != corner:
+            continue
         found.add(match.groups())
-        try:
-            values.append(number(entry["value"], f"{path} {row} value") * scale)
-        except NgspiceError as error:
-            raise MeasurementError(str(error)) from error
+        values.append(scaled(entry, row, path))
+    if not found:
+        raise MeasurementError(f"{path}: no {row} row at {corner}")
     if len(found) != 1:
-        raise MeasurementError(f"{path}: {row} rows of more than one run")
-    (corner, statistic, samples), = found
+        raise MeasurementError(f"{path}: {row} rows of more than one run at {corner}")
+    (_, statistic, samples), = found
     if statistic == "sigma" and len(values) == 1 and values[0] > 0:
         return Spread(row, corner, int(samples), EXTRACTED, values[0])
     if statistic == "3sigma" and len(values) == 2 and values[0] != values[1]:
         low, high = sorted(values)
         return Spread(row, corner, int(samples), EXTRACTED, (high - low) / 6, (high + low) / 2)
     raise MeasurementError(f"{path}: {len(values)} values for the {statistic} row {row}")
+
+
+def measured_value(row, path=MEASURED, netlists=NETLISTS, corner="tt"):
+    """The one value of a row without samples at one corner."""
+    values = [scaled(entry, row, path) for entry in measured_rows(row, path, netlists) if entry["where"] == corner]
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: {len(values)} values of {row} at {corner}, expected one")
+    return values[0]
 
 
 def spice_number(text):

@@ -4,10 +4,12 @@ import sys
 from pathlib import Path
 
 from blocks.gyrator import devices
+from blocks.gyrator.sizing.balance import buffer_offset, supply_agrees, supply_within, systematic_failures
 from blocks.gyrator.sizing.bench import check_netlist, instances, simulate
 from blocks.gyrator.sizing.config import (
     BENCHES, BUILD, FREQUENCY, GM_BENCHES, GM_ROWS, HEADROOM_LIMIT, IBIAS, LOCK, MEASURED, NETLISTS, NOMINAL,
-    OFFSET_BENCHES, OFFSET_ROWS, PAIR_OUT, PAIR_REPLICA, SWITCH, TABLE, WORKERS,
+    OFFSET_BENCHES, OFFSET_ROWS, PAIR_OUT, PAIR_REPLICA, SUPPLY_LIMIT, SUPPLY_ROW, SUPPLY_TOLERANCE, SWITCH,
+    SYSTEMATIC_LIMIT, TABLE, WORKERS,
 )
 from blocks.gyrator.sizing.currents import currents, device_table, group
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
@@ -15,7 +17,7 @@ from blocks.gyrator.sizing.gmid import GmIdTable, gm_agrees, predict_gm
 from blocks.gyrator.sizing.headroom import exemptions, headroom_failures, margins
 from blocks.gyrator.sizing.kit import CROSSINGS, lock_corners
 from blocks.gyrator.sizing.matching import gm_mismatch_budget, offset_budget, pelgrom
-from blocks.gyrator.sizing.measured import bench_ibias, measured_spread
+from blocks.gyrator.sizing.measured import bench_ibias, measured_spread, measured_value
 from blocks.gyrator.sizing.phase import excess_phase
 from blocks.gyrator.sizing.verdict import Outcome, greatest, least, status, verdict
 from jerboa.spice import NgspiceError
@@ -54,9 +56,60 @@ def device_section():
     for flow in flows:
         lines.append(
             f"  ibias {flow.ibias * 1e6:.2f} uA: tail {flow.tail * 1e6:.2f} uA ({flow.tail / flow.ibias:g} x ibias), "
-            f"sink {flow.sink * 1e6:.2f}, source {flow.source * 1e6:.2f}, trans {flow.trans * 1e6:.2f}"
+            f"sink {flow.sink * 1e6:.2f}, source {flow.source * 1e6:.2f}, trans {flow.trans * 1e6:.2f}, "
+            f"replica {(flow.replica_tail + flow.replica_source) * 1e6:.2f}"
         )
     return lines, []
+
+
+def supply_section(args, nominal):
+    outcomes = []
+    lines = ["SUPPLY, two ota cells and the bias cell, VDD current plus ibias, from the unit counts"]
+    for ibias in IBIAS:
+        flow = currents(ibias)
+        lines.append(
+            f"  ibias {ibias * 1e6:.2f} uA: ota {flow.ota_supply * 1e6:.2f} uA each (tail, source, replica side "
+            f"{flow.replica_side * 1e6:.2f}), bias {flow.bias_supply * 1e6:.2f} (trans {flow.trans * 1e6:.2f}, "
+            f"replica {(flow.replica_tail + flow.replica_source) * 1e6:.2f}, feeds {flow.feeds * 1e6:.2f}), "
+            f"total {flow.total * 1e6:.2f} uA"
+        )
+    highest = currents(max(IBIAS))
+    name = f"supply sum at {max(IBIAS) * 1e6:g} uA"
+    passed = supply_within(highest.total)
+    outcomes.append(Outcome(name, passed, f"{highest.total * 1e6:.2f} uA against {SUPPLY_LIMIT * 1e6:.0f} uA"))
+    lines.append(f"  limit {SUPPLY_LIMIT * 1e6:.0f} uA at the highest ibias {status(name, passed)}")
+
+    name = f"supply sum against the {SUPPLY_ROW} bench at {nominal.name}"
+    try:
+        measured = measured_value(SUPPLY_ROW, args.measured, args.netlists, nominal.name)
+    except MeasurementError as error:
+        lines.append(f"  {status(name, False)} {error}")
+        outcomes.append(Outcome(name, False, str(error)))
+        return lines, outcomes
+    agrees = supply_agrees(highest.total, measured)
+    outcomes.append(Outcome(name, agrees, f"{measured / highest.total - 1:+.1%}"))
+    lines.append(
+        f"  {SUPPLY_ROW} bench at {nominal.name} after extraction {measured * 1e6:.2f} uA, "
+        f"{measured / highest.total - 1:+.1%} from the sum, tolerance {SUPPLY_TOLERANCE:.0%} {status(name, agrees)}"
+    )
+    return lines, outcomes
+
+
+def systematic_section(conditions, points):
+    outcomes = []
+    lines = [f"SYSTEMATIC OFFSET, buffer out - vcm without mismatch in mV (fails beyond {SYSTEMATIC_LIMIT * 1e3:.1f} mV)"]
+    width = max(len(corner.name) for corner in conditions) + 2
+    lines.append(f"  {'ibias':<8}" + "".join(f"{corner.name:>{width}}" for corner in conditions))
+    for ibias in IBIAS:
+        offsets = {corner.name: buffer_offset(points[(corner.name, ibias)]) for corner in conditions}
+        lines.append(f"  {ibias * 1e6:<6g}uA" + "".join(f"{offsets[corner.name] * 1e3:{width}.3f}" for corner in conditions))
+        failed = systematic_failures(offsets)
+        name = f"systematic offset at {ibias * 1e6:g} uA"
+        figure = ", ".join(f"{condition} {offset * 1e3:+.3f} mV" for condition, offset in failed)
+        outcomes.append(Outcome(name, not failed, figure))
+        if failed:
+            lines.append(f"  {status(name, False)} {figure}")
+    return lines, outcomes
 
 
 def gm_section(table, points, nominal):
@@ -139,7 +192,7 @@ def gm_mismatch_section(table, coefficients, nominal, points):
     return lines, outcomes, budgets
 
 
-def measured_section(args, offset_budgets, gm_budgets):
+def measured_section(args, nominal, offset_budgets, gm_budgets):
     outcomes = []
     lines = [f"BUDGET SIGMA AGAINST THE SIGN-OFF MONTE CARLO (make signoff-gyrator, {args.measured})"]
     for ibias, offset_bench, gm_bench, offset_row, gm_row in zip(IBIAS, OFFSET_BENCHES, GM_BENCHES, OFFSET_ROWS, GM_ROWS):
@@ -148,8 +201,8 @@ def measured_section(args, offset_budgets, gm_budgets):
             for bench_name in (offset_bench, gm_bench):
                 if not math.isclose(bench_ibias(bench_name, args.benches), ibias, rel_tol=1e-6):
                     raise MeasurementError(f"bench {bench_name} does not run at {ibias * 1e6:g} uA")
-            offset_spread = measured_spread(offset_row, args.measured, args.netlists)
-            gm_spread = measured_spread(gm_row, args.measured, args.netlists)
+            offset_spread = measured_spread(offset_row, args.measured, args.netlists, nominal.name)
+            gm_spread = measured_spread(gm_row, args.measured, args.netlists, nominal.name)
             if offset_spread.mean is None or gm_spread.mean is not None:
                 raise MeasurementError(f"{offset_row} must give mean -/+ 3 sigma and {gm_row} a sigma")
         except MeasurementError as error:
@@ -243,12 +296,14 @@ def report(args):
     points = operating_points(args, conditions, switch)
     nominal = nominal_corner(corners)
     sections.append(gm_section(table, points, nominal))
+    sections.append(systematic_section(conditions, points))
+    sections.append(supply_section(args, nominal))
     sections.append(coefficient_section(coefficients))
     offset_lines, offset_outcomes, offset_budgets = offset_section(table, coefficients, corners, nominal, points)
     sections.append((offset_lines, offset_outcomes))
     mismatch_lines, mismatch_outcomes, gm_budgets = gm_mismatch_section(table, coefficients, nominal, points)
     sections.append((mismatch_lines, mismatch_outcomes))
-    sections.append(measured_section(args, offset_budgets, gm_budgets))
+    sections.append(measured_section(args, nominal, offset_budgets, gm_budgets))
     sections.append(phase_section(corners, conditions, points, switch))
     sections.append(headroom_section(conditions, points))
 

@@ -4,7 +4,7 @@ from blocks.gyrator.sizing.errors import SizingError
 
 # Known misses, printed with their figures but kept out of the exit code. An entry that
 # passes or is never checked fails the run, so take it out as soon as the design meets it.
-LISTED_MISSES = ("worst-corner offset at 1 uA", "worst-corner offset at 2.67 uA")
+LISTED_MISSES = ()
 
 
 # WORST OF A LIST
