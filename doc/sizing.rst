@@ -1,19 +1,34 @@
 Sizing of the ota and bias cells
 ================================
 
-The `ota` is a folded cascode with a pmos input pair. `inn` drives `pair_out`, whose drain `f1` is the folding node. The fold cascode `fold_out` carries the sink current less the pair current into `out`, and the cascoded source `src_out` and `srcc_out` returns it. The other half ends through `fold_rep` in the diode load `load_rep`. Both fold cascodes carry the same current, so the two pair drains sit at the same voltage. No mirror carries signal.
+The `ota` is a folded cascode with a pmos input pair. `inn` drives `pair_out`, whose drain `f1` is the folding node. The fold cascode `fold_out` carries the sink current less the pair current into `out`, and the cascoded source `src_out` and `srcc_out` returns it. The other half ends through `fold_rep` in the diode load `load_rep`. No mirror carries signal.
 
-The `bias` cell takes `ibias` into the nmos diode `diode`, whose gate line is `vbn` of every nmos mirror unit. `trans` copies four times `ibias` into the pmos diode `pref`, which sets `vbp`. Its cascode `transc` has its gate on `vbnf`, so `trans` works at about the drain voltage of the folding sinks. `diode_nf` makes `vbnf`, `diode_pc` makes `vbpc`, and `start` conducts only while `vbnf` is below `vbn`.
+The output balances only when the sink `sink_out` carries exactly half the tail current plus the source current. In the first cells the sinks were mirrored from `ibias` and the tail and source from a pmos diode, whose drain voltage moved differently from theirs with supply and temperature. The offset of the buffer then ran from −1.94 mV at ss_cold to +1.73 mV at ff_hot.
 
 Every figure in this note comes from one run of the sizing script, unless a section names another command.
 
 .. code-block:: sh
 
-   PYTHONPATH=. .venv-hdl21/bin/python blocks/gyrator/netlist.py build/netlists ota bias
+   make netlists
    PYTHONPATH=. .venv/bin/python -m blocks.gyrator.gmid.sweep
-   PYTHONPATH=. .venv/bin/python -m blocks.gyrator.sizing
+   make sizing
 
-The first command builds the netlists that the script checks against the device table. The second writes the gm/Id table of every unit geometry at every lock corner.
+The sizing run reads the values of the last `make signoff-gyrator`, so that command runs first.
+
+Output balance by construction
+------------------------------
+
+The `bias` cell now holds a copy of the output half of an `ota`: a half tail `rtail`, a pair half `rpair` at the current density of the ota pair with its gate on `vcm`, a sink `rsink`, its fold cascode `rfold` on `vbnf`, and a source `rsrc` with its cascode `rsrcc` on `vbpc`. Source and fold cascode drains meet on `vbn`, which is the gate line of `rsink` and of every ota sink. The loop settles where `rsink` carries exactly `rtail` plus `rsrc`. Each replica device sits at the terminal voltages of its ota counterpart: the replica tail node lies at `vcm` plus the pair's Vsg, and the fold and source nodes come from the same cascode gates at the same densities. The ota sinks therefore carry half the tail plus the source current at every corner, and the balance no longer depends on how well a reference diode tracks the tail.
+
+`ibias` now only sets the pmos level. It enters the nmos diode `diode`, `trans` copies half of it through the cascode `transc` into the pmos diode `pref`, and `pref` sets `vbp` for the tail and the sources. An error of this branch scales the tail, the sources and, through the replica, the sinks alike, so it moves gm and not the offset. `feed_nf` from `vbp` into `diode_nf` makes `vbnf`, and `feed_pc` from `ibias` into `diode_pc` makes `vbpc`. The cascode `transc` takes its gate from `ibias`, so no bias line waits for another to come up and the cell needs no start-up device.
+
+* The replica must hold half tail and source in the ota's own ratio (three units each). With one unit of `rtail` and five of `rsrc` the sum that the replica holds is no longer the ota's, and the buffer offset rose to 0.42 mV to 1.05 mV over the corners.
+* The replica closes on `vbn` rather than on `vbp`. Closed on `vbp`, its source cascode sat with its drain near VDD − Vsg and left saturation at ff_hot (−26 mV to −210 mV of margin, depending on `vbpc`).
+* A cascoded tail with a low-voltage cascode reference was the other candidate. At ss_cold and 2.67 µA the tail has only 0.40 V between VDD and the pair source, which left the tail cascode 22 mV of margin, and the ff_hot offset stayed near +1.5 mV to +2.1 mV because the sources sat at the edge of saturation. With sources of twice the width the reference cascode lost saturation at ff_hot (−58 mV).
+
+These three figures come from operating points of candidate device tables in a copy of the sizing bench outside the repository. Only the chosen tables are kept.
+
+To fit the current, the replica side of the ota folds a third of the output side's current (`sink_rep` two units, `fold_rep` one unit, `load_rep` one unit). Its fold unit runs at the density of `fold_out`, so `f2` sits at the voltage of `f1` and both pair drains see the same Vds.
 
 Devices
 -------
@@ -28,149 +43,221 @@ Each group is made of identical units in parallel, one instance per unit.
      - kind
      - W/L (µm)
      - units
-     - d, g, s
+     - d, g, s, b
      - area (µm²)
    * - ota
      - `tail`
      - pfet_01v8_lvt
      - 10.6/20
      - 6
-     - tail, vbp, vdd
-     - 1272
+     - tail, vbp, vdd, vdd
+     - 1272.0
    * - ota
-     - `pair_out`, `pair_rep`
+     - `pair_out`
      - pfet_01v8_lvt
      - 7.5/2
-     - 32 each
-     - f1 or f2, inn or inp, tail
-     - 480 each
+     - 32
+     - f1, inn, tail, tail
+     - 480.0
    * - ota
-     - `sink_out`, `sink_rep`
+     - `pair_rep`
+     - pfet_01v8_lvt
+     - 7.5/2
+     - 32
+     - f2, inp, tail, tail
+     - 480.0
+   * - ota
+     - `sink_out`
      - nfet_01v8
      - 5/20
-     - 3 each
-     - f1 or f2, vbn, vss
-     - 300 each
+     - 3
+     - f1, vbn, vss, vss
+     - 300.0
    * - ota
-     - `fold_out`, `fold_rep`
+     - `sink_rep`
+     - nfet_01v8
+     - 5/20
+     - 2
+     - f2, vbn, vss, vss
+     - 200.0
+   * - ota
+     - `fold_out`
      - nfet_01v8_lvt
      - 3.4/1
-     - 2 each
-     - out or r, vbnf, f1 or f2
-     - 6.8 each
+     - 3
+     - out, vbnf, f1, vss
+     - 10.2
+   * - ota
+     - `fold_rep`
+     - nfet_01v8_lvt
+     - 3.4/1
+     - 1
+     - r, vbnf, f2, vss
+     - 3.4
    * - ota
      - `src_out`
      - pfet_01v8_lvt
      - 10.6/20
      - 3
-     - p1, vbp, vdd
-     - 636
+     - p1, vbp, vdd, vdd
+     - 636.0
    * - ota
      - `srcc_out`
      - pfet_01v8_lvt
      - 3.4/1
      - 3
-     - out, vbpc, p1
+     - out, vbpc, p1, vdd
      - 10.2
    * - ota
      - `load_rep`
      - pfet_01v8_lvt
      - 10.6/20
-     - 3
-     - r, r, vdd
-     - 636
+     - 1
+     - r, r, vdd, vdd
+     - 212.0
    * - bias
      - `diode`
      - nfet_01v8
      - 5/20
      - 1
-     - ibias, ibias, vss
-     - 100
+     - ibias, ibias, vss, vss
+     - 100.0
    * - bias
      - `trans`
      - nfet_01v8
-     - 5/20
-     - 4
-     - t1, ibias, vss
-     - 400
+     - 2.5/20
+     - 1
+     - t1, ibias, vss, vss
+     - 50.0
    * - bias
      - `transc`
      - nfet_01v8_lvt
      - 3.4/1
-     - 6
-     - vbp, vbnf, t1
-     - 20.4
+     - 4
+     - vbp, ibias, t1, vss
+     - 13.6
    * - bias
      - `pref`
      - pfet_01v8_lvt
      - 10.6/20
-     - 8
-     - vbp, vbp, vdd
-     - 1696
+     - 1
+     - vbp, vbp, vdd, vdd
+     - 212.0
+   * - bias
+     - `rtail`
+     - pfet_01v8_lvt
+     - 10.6/20
+     - 3
+     - rt, vbp, vdd, vdd
+     - 636.0
+   * - bias
+     - `rpair`
+     - pfet_01v8_lvt
+     - 7.5/2
+     - 32
+     - rf, vcm, rt, rt
+     - 480.0
+   * - bias
+     - `rsink`
+     - nfet_01v8
+     - 5/20
+     - 3
+     - rf, vbn, vss, vss
+     - 300.0
+   * - bias
+     - `rfold`
+     - nfet_01v8_lvt
+     - 3.4/1
+     - 3
+     - vbn, vbnf, rf, vss
+     - 10.2
+   * - bias
+     - `rsrc`
+     - pfet_01v8_lvt
+     - 10.6/20
+     - 3
+     - rp, vbp, vdd, vdd
+     - 636.0
+   * - bias
+     - `rsrcc`
+     - pfet_01v8_lvt
+     - 3.4/1
+     - 3
+     - vbn, vbpc, rp, vdd
+     - 10.2
    * - bias
      - `feed_nf`
      - pfet_01v8_lvt
-     - 10.6/20
+     - 2.9/20
      - 1
-     - vbnf, vbp, vdd
-     - 212
+     - vbnf, vbp, vdd, vdd
+     - 58.0
    * - bias
      - `diode_nf`
      - nfet_01v8
-     - 1.5/20
+     - 0.5/20
      - 1
-     - vbnf, vbnf, vss
-     - 30
-   * - bias
-     - `start`
-     - nfet_01v8
-     - 0.42/2
-     - 1
-     - vbp, ibias, vbnf
-     - 0.8
+     - vbnf, vbnf, vss, vss
+     - 10.0
    * - bias
      - `feed_pc`
      - nfet_01v8
-     - 2.5/20
+     - 0.625/20
      - 1
-     - vbpc, ibias, vss
-     - 50
+     - vbpc, ibias, vss, vss
+     - 12.5
    * - bias
      - `diode_pc`
      - pfet_01v8_lvt
-     - 0.42/5
+     - 0.42/18
      - 1
-     - vbpc, vbpc, vdd
-     - 2.1
+     - vbpc, vbpc, vdd, vdd
+     - 7.6
 
-The gate area is 4128 µm² in the `ota` and 2511 µm² in the `bias` cell. The unit counts set the branch currents.
+The gate area is 3604 µm² in the `ota` and 2536 µm² in the `bias` cell. The sign-off measures 8779 µm² for the `ota` layout and 7057 µm² for the `bias` layout.
+
+Branch currents and supply
+--------------------------
+
+The unit counts and the aspect ratios set the nominal branch currents. The supply sum counts the VDD current of two `ota` cells and one `bias` cell plus `ibias`.
 
 .. list-table::
    :header-rows: 1
 
    * - ibias
      - tail
-     - pair half
      - sink
      - source
      - trans
+     - replica
+     - one ota
+     - bias
+     - sum
    * - 1 µA
      - 3.00 µA
-     - 1.50 µA
      - 3.00 µA
      - 1.50 µA
-     - 4.00 µA
+     - 0.50 µA
+     - 3.00 µA
+     - 5.00 µA
+     - 3.76 µA
+     - 14.76 µA
    * - 2.67 µA
      - 8.01 µA
-     - 4.00 µA
      - 8.01 µA
      - 4.00 µA
-     - 10.68 µA
+     - 1.33 µA
+     - 8.01 µA
+     - 13.35 µA
+     - 10.04 µA
+     - 39.41 µA
+
+The `supply` bench holds both outputs at `vcm` at the highest `ibias`, and its own row allows 40 µA. After extraction `make signoff-gyrator` gives 36.11 µA at tt, 34.88 µA at ss_cold, 37.25 µA at ff_hot, 36.34 µA at sf and 35.87 µA at fs. The sizing run compares the tt figure with the sum and fails beyond 15 %; it reads −8.4 %. The difference is the pmos level. `trans` is half as wide as the diode unit and works at a lower Vds, and it copies about 8 % less than its width ratio, so the tail runs about 8 % below three times `ibias`.
 
 Predicted and simulated gm
 --------------------------
 
-We predict the gm of one pair half from the gm/Id table at the unit current of a pair finger, tt and 27 °C, and compare it with the sum of the finger gm in an operating point of the same corner. The check fails when the two differ by more than 15 %. The OTA gm is half the pair-half gm, and we compare it with the ac transconductance at 100 kHz.
+We predict the gm of one pair half from the gm/Id table at the unit current of a pair finger, tt and 27 °C, and compare it with the sum of the finger gm in an operating point of the same corner. The check fails when the two differ by more than 15 %. The OTA gm is half the pair-half gm.
 
 .. list-table::
    :header-rows: 1
@@ -185,30 +272,66 @@ We predict the gm of one pair half from the gm/Id table at the unit current of a
    * - 1 µA
      - 19.6
      - 29.37 µS
-     - 28.93 µS
-     - +1.5 %
+     - 26.56 µS
+     - +10.6 %
      - 14.69 µS
-     - 14.18 µS
+     - 13.00 µS
    * - 2.67 µA
      - 18.2
      - 72.94 µS
-     - 71.88 µS
-     - +1.5 %
+     - 66.74 µS
+     - +9.3 %
      - 36.47 µS
-     - 35.26 µS
+     - 32.69 µS
+
+The prediction takes the nominal tail current, so the low pmos level shows up here as about +10 %. `make compare-gm` gives 14.69 µS against 13.00 µS from the `gm` bench and 36.47 µS against 32.68 µS from `gm_high`.
+
+Systematic offset
+-----------------
+
+The buffer offset without mismatch at every lock corner and at the two supply crossings, ff at 125 °C with 1.62 V and ss at −40 °C with 1.98 V. The sizing run fails beyond ±0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ibias
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+     - ff 125 °C 1.62 V
+     - ss −40 °C 1.98 V
+   * - 1 µA
+     - +0.082 mV
+     - +0.095 mV
+     - +0.073 mV
+     - +0.056 mV
+     - +0.107 mV
+     - +0.121 mV
+     - +0.071 mV
+   * - 2.67 µA
+     - +0.091 mV
+     - +0.083 mV
+     - +0.108 mV
+     - +0.074 mV
+     - +0.107 mV
+     - +0.196 mV
+     - +0.072 mV
+
+What is left comes mainly from the cascode drains. The ota's fold and source cascodes end on `out` at `vcm`, and the replica's on `vbn`, 0.1 V to 0.25 V higher. The largest figure is at the ff 1.62 V crossing, where the cascodes have the least Vds.
 
 Matching budget
 ---------------
 
-The kit varies only the threshold of each device, with a coefficient per kind (`sw_mm_vth0_*` in the global model parameters). A group of parallel units therefore shifts by A/√(W·L) with W·L its total gate area, and its current moves by gm/Id times that shift. We give each group one term of its own, so that a reference shared by several mirrors enters once with its net weight.
+The kit varies only the threshold of each device, with a coefficient per kind (`sw_mm_vth0_*` in the global model parameters). A group of parallel units shifts by A/√(W·L) with W·L its total gate area, and its current moves by gm/Id times that shift.
 
 * In the buffer the output balance holds `pair_out` at the sink current less the source current. An error reaches the pair as 2·ΔI(sink) − 2·ΔI(source) − ΔI(tail), divided by the gm of one pair half.
-* The sink term therefore carries twice the sink current (6·ibias). The source term carries twice the source current and the tail term the tail current (3·ibias each).
-* `trans` and `pref` scale the tail and the source together. Their two shifts are added in quadrature and carry the tail current plus twice the source current (6·ibias).
-* A shift of `diode` moves the sinks and `trans` alike. Its weight is 2·Isink − Itail − 2·Isource, which is zero with the present counts.
-* The pair term is the threshold difference of the two halves.
+* The ota's own sink, source and tail carry 6, 3 and 3 times `ibias`.
+* The sinks follow the replica. A shift of `rsink` moves them by its full relative error (weight 6·ibias), and `rtail` and `rsrc` by their share of the replica current (3·ibias each).
+* `trans`, `pref` and `diode` scale every current alike and drop out.
 
-The design target is 3.9 mV for the magnitude of the mean plus 3σ. The mean is the largest buffer offset over the lock corners without mismatch, and σ is taken at tt. We also list the sum with the tt mean, which matches the corner of the sign-off row.
+The design target is 3.9 mV for the magnitude of the mean plus 3σ, with the largest mean over the lock corners.
 
 .. list-table::
    :header-rows: 1
@@ -222,96 +345,72 @@ The design target is 3.9 mV for the magnitude of the mean plus 3σ. The mean is 
    * - tail
      - 0.277 mV
      - 0.209 mV
-   * - folding sink
+   * - sink
      - 0.420 mV
      - 0.273 mV
-   * - pmos source
+   * - source
      - 0.392 mV
      - 0.296 mV
-   * - nmos to pmos translation
-     - 0.602 mV
-     - 0.433 mV
-   * - nmos reference
-     - 0 mV
-     - 0 mV
+   * - replica tail
+     - 0.392 mV
+     - 0.296 mV
+   * - replica source
+     - 0.392 mV
+     - 0.296 mV
+   * - replica sink
+     - 0.420 mV
+     - 0.273 mV
    * - σ
-     - 1.124 mV
-     - 0.942 mV
-   * - largest mean (ss_cold)
-     - 1.939 mV
-     - 1.715 mV
+     - 1.177 mV
+     - 0.974 mV
+   * - largest mean
+     - 0.107 mV (fs)
+     - 0.108 mV (ff_hot)
    * - largest mean plus 3σ
-     - 5.311 mV, misses (listed)
-     - 4.541 mV, misses (listed)
-   * - tt mean
-     - −0.258 mV
-     - −0.328 mV
-   * - tt mean magnitude plus 3σ
-     - 3.630 mV
-     - 3.154 mV
+     - 3.637 mV, met
+     - 3.031 mV, met
 
-The buffer offset without mismatch runs from −1.94 mV at ss_cold to +1.73 mV at ff_hot at 1 µA, and from −1.72 mV to +1.18 mV at 2.67 µA.
+The replica is shared by both OTAs, so its terms give the same offset in each. The gm mismatch between two OTAs keeps only the devices each OTA owns. With balanced pair halves the tail is the only term left, 0.388 % at 1 µA and 0.258 % at 2.67 µA against 0.75 %.
 
-We compare the budget with the sign-off Monte Carlo after extraction at tt, where the `ota` is biased from the extracted `bias` cell with the mismatch of both cells. The 30-sample figures are those of `make signoff-gyrator`, which the sizing script reads from the sign-off's table of values and prints against the budget. The 300-sample figures come from `signoff sim signoff/gyrator.toml offset --samples 300` and likewise `offset_high`, `gm` and `gm_high`, run one at a time; that command says itself that it is not a sign-off. The offset rows give the mean minus and plus 3σ, so σ is a sixth of their distance.
+The offset and gm rows run their 30 seeds after extraction at all five corners. The 300-sample figures come from `signoff sim signoff/gyrator.toml offset --corner C --samples 300`, likewise `offset_high`, one corner at a time; that command says itself that it is not a sign-off. Each cell gives mean − 3σ and mean + 3σ.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - ibias
-     - budget σ
-     - 30 samples
-     - ratio
-     - 300 samples
-     - ratio
-   * - offset
-     - 1 µA
-     - 1.124 mV
-     - 0.724 mV
-     - 1.55
-     - 0.998 mV
-     - 1.13
-   * - offset
-     - 2.67 µA
-     - 0.942 mV
-     - 0.598 mV
-     - 1.58
-     - 0.837 mV
-     - 1.13
-   * - gm mismatch
-     - 1 µA
-     - 0.331 %
-     - 0.263 %
-     - 1.26
-     - 0.285 %
-     - 1.16
-   * - gm mismatch
-     - 2.67 µA
-     - 0.226 %
-     - 0.173 %
-     - 1.31
-     - 0.186 %
-     - 1.22
+   * - corner
+     - offset, 1 µA, 300 samples
+     - offset, 2.67 µA, 300 samples
+     - offset, 1 µA, 30 seeds
+     - offset, 2.67 µA, 30 seeds
+   * - tt
+     - −3.35 / +3.22 mV
+     - −2.66 / +2.62 mV
+     - −3.41 / +3.28 mV
+     - −2.68 / +2.69 mV
+   * - ss_cold
+     - −3.68 / +3.54 mV
+     - −2.85 / +2.78 mV
+     - −3.76 / +3.57 mV
+     - −2.88 / +2.82 mV
+   * - ff_hot
+     - −3.26 / +3.02 mV
+     - −2.54 / +2.51 mV
+     - −3.31 / +3.10 mV
+     - −2.57 / +2.61 mV
+   * - sf
+     - −3.47 / +3.28 mV
+     - −2.76 / +2.69 mV
+     - −3.52 / +3.31 mV
+     - −2.78 / +2.72 mV
+   * - fs
+     - −3.25 / +3.17 mV
+     - −2.58 / +2.58 mV
+     - −3.30 / +3.26 mV
+     - −2.60 / +2.67 mV
 
-A σ from 30 samples is known to about ±13 % and one from 300 samples to about ±4 % (one standard error). The 30 fixed seeds of the sign-off happen to draw a low offset spread: their σ lies 27 % and 29 % below the 300-sample figures, about two standard errors. The budget stays above the 300-sample figures, by 13 % for the offset and by 16 % and 22 % for the gm mismatch, so it errs on the safe side. The 300-sample offset means are −0.27 mV and −0.33 mV, close to the tt offset without mismatch. At 1 µA the 300-sample run gives 3σ figures of −3.27 mV and +2.72 mV, against −2.36 mV and +1.99 mV from the 30 samples of the sign-off; both are inside the ±5 mV row.
+Every point lies inside ±4 mV. The least margin is at ss_cold and 1 µA, 0.32 mV with 300 samples. The 30-seed figures are those of `make signoff-gyrator` (limit ±5 mV). The budget σ at tt is 1.06 times the 30-seed σ at 1 µA and 1.09 times at 2.67 µA.
 
-The gm mismatch between two OTAs keeps only the devices each OTA owns, since the bias cell is shared. With the pair halves balanced the tail is the only term left, with a weight of 0.86 at 1 µA and 0.84 at 2.67 µA. The sink and source terms stay below 0.005 %.
-
-.. list-table::
-   :header-rows: 1
-
-   * - ibias
-     - tail term
-     - σ
-     - limit
-   * - 1 µA
-     - 0.331 %
-     - 0.331 %
-     - 0.75 %, met
-   * - 2.67 µA
-     - 0.226 %
-     - 0.226 %
-     - 0.75 %, met
+The gm mismatch σ with 300 samples, from `signoff sim signoff/gyrator.toml gm --corner C --samples 300` and likewise `gm_high`, is 0.295 % at tt and 0.392 % at ss_cold at 1 µA, and 0.193 % and 0.266 % at 2.67 µA, against 1 %. The 30-seed sign-off gives at most 0.337 % (ss_cold, 1 µA).
 
 Excess phase
 ------------
@@ -325,77 +424,68 @@ We add the lag of each pole on the signal path of one OTA at 100 kHz, at 125 °C
      - ff_hot, 1.98 V
      - ff_hot, 1.62 V
    * - pair drain charge
-     - 2.82 mrad
-     - 2.85 mrad
+     - 2.90 mrad
+     - 2.94 mrad
    * - folding node `f1`
-     - 5.43 mrad
-     - 5.61 mrad
+     - 5.42 mrad
+     - 5.60 mrad
    * - output cascode `p1`
-     - 0.98 mrad
-     - 0.99 mrad
+     - 1.05 mrad
+     - 1.06 mrad
    * - input switch
      - 0.22 mrad
      - 0.32 mrad
    * - sum
-     - 9.46 mrad
-     - 9.77 mrad
+     - 9.60 mrad
+     - 9.92 mrad
    * - simulated
-     - 9.05 mrad
-     - 9.10 mrad
+     - 8.71 mrad
+     - 8.82 mrad
 
-The folding node carries 274 fF to 284 fF, which puts its pole near 18 MHz. It is the largest term.
+The folding node carries 265 fF to 275 fF, which puts its pole near 18 MHz. Three fold units in place of two add a little capacitance but no gm, since the fold current is unchanged.
 
 Headroom
 --------
 
-The table of the sizing script lists Vds − Vdsat of every device with the output held at `vcm`, at every lock corner, at ff 125 °C with 1.62 V, and at both ends of `ibias`. A margin below 50 mV fails. Diode-connected devices (`diode`, `pref`, `diode_nf`, `diode_pc`, `load_rep`) are exempt, and so is `start`, which conducts only during start-up. No device fails. The six devices closest to the limit are listed below, each at its least margin.
+The table of the sizing run lists Vds − Vdsat of every device with the output held at `vcm`, at every lock corner, at both supply crossings, and at both ends of `ibias`. A margin below 50 mV fails. Diode-connected devices (`diode`, `pref`, `load_rep`, `diode_nf`, `diode_pc`) are exempt. No device fails. The six devices closest to the limit are listed below, each at its least margin.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - corner
+     - condition
      - ibias
      - margin
-     - ibias pin
-   * - `fold_out`
-     - ff 125 °C 1.62 V
-     - 2.67 µA
-     - 59 mV
-     - 0.803 V
-   * - `sink_out`
-     - ff 125 °C 1.62 V
-     - 2.67 µA
-     - 74 mV
-     - 0.803 V
-   * - `sink_rep`
-     - ff 125 °C 1.62 V
-     - 2.67 µA
-     - 80 mV
-     - 0.803 V
    * - `trans`
      - ff 125 °C 1.62 V
      - 2.67 µA
-     - 86 mV
-     - 0.803 V
-   * - `feed_pc`
-     - ss_cold
+     - 66 mV
+   * - `sink_out`
+     - ff 125 °C 1.62 V
      - 2.67 µA
-     - 124 mV
-     - 0.849 V
-   * - `src_out`
-     - ss_cold
-     - 1 µA
-     - 173 mV
-     - 0.750 V
+     - 75 mV
+   * - `rsrcc`
+     - ff 125 °C 1.62 V
+     - 2.67 µA
+     - 76 mV
+   * - `rsink`
+     - ff 125 °C 1.62 V
+     - 2.67 µA
+     - 78 mV
+   * - `fold_out`
+     - ff 125 °C 1.62 V
+     - 2.67 µA
+     - 80 mV
+   * - `sink_rep`
+     - ff 125 °C 1.62 V
+     - 2.67 µA
+     - 81 mV
 
-The `ibias` pin sits between 0.659 V (ff_hot, 1 µA) and 0.854 V (fs, 2.67 µA).
+The tail keeps 203 mV at ss_cold and 2.67 µA, since it is not cascoded. The `ibias` pin sits between 0.659 V (ff_hot, 1 µA) and 0.854 V (fs, 2.67 µA).
 
-Open items
-----------
+Start-up
+--------
 
-The offset budget with the largest corner mean misses the 3.9 mV target at both ends of `ibias` (5.31 mV and 4.54 mV). The sizing run prints it as a listed miss and exits with 0, and the miss stands on the pending list as `plan:sizing:offset_worst_corner`. The gm mismatch, excess phase and headroom checks are met.
+The `startup` bench ramps VDD from 0 V to its corner value in 10 µs with `ibias` flowing, with one `ota` as a buffer at `vcm` (`vcm` follows VDD). After 300 µs it prints how far `ibias`, `vbp`, `vbpc`, `vbn`, `vbnf` and the output lie from the operating point, at both `ibias` ends, and its row allows 5 mV. After extraction the largest distance is 0.0047 mV (fs), from `make signoff-gyrator`.
 
-* The largest mean over the corners decides the result. It takes 1.94 mV of the 3.9 mV, which would leave σ at most 0.65 mV, below the pair term alone (0.70 mV). The mean follows the drain voltage of `tail` and `src_out` against that of the diode `pref`, which moves with supply and temperature. Matching those drain voltages is the next step before any area is added.
-* At tt alone the budget holds, at 3.63 mV and 3.15 mV. Doubling `pref` and `trans` together kept every current and lowered the translation term by √2, from 0.85 mV to 0.60 mV at 1 µA.
-* The measured spread after extraction is inside the ±5 mV row at both ends of `ibias`, with 30 and with 300 samples.
+The fault `start_loop` moves the gate of `transc` from `ibias` to `vbnf`. `vbnf` comes from `vbp`, and `vbp` then needs `transc` to conduct, so the bias gains a state with no current. An operating point of the faulted tables still finds the biased state, with the same buffer offset as the design (a run of the schematic outside the repository). After the ramp, however, the bias stays off in three of the ten runs of the extracted cells (923 mV from the operating point at ss_cold), and the sign-off's `faults` check reports the `startup` row failing.
