@@ -39,17 +39,17 @@ First review (R1 to R12)
      - The total current counted `ibias` twice.
      - medium
      - `ibias` is sourced into an NMOS diode, so VDD current plus `ibias` counts each current once. The `bias` cell of part 1 already takes `ibias` into the diode `diode`.
-     - Open, part 2: hand sum of branch currents against `zin.itotal_ua`.
+     - For two `ota` cells and the `bias` cell: the own row `supply` (at most 40 µA at the highest `ibias`, every corner), compared at tt in `make sizing` with the hand sum of the branch currents (fails beyond 15 %). The comparison with `zin.itotal_ua` stays open for part 2.
    * - R6
      - PMOS diodes of the regular device and an NMOS feeding one ran out of headroom at ss_cold.
      - medium
-     - Every PMOS diode is `pfet_01v8_lvt`. The headroom table covers every device of `ota` and `bias` and the `ibias` pin, at every corner and the ff 125 °C 1.62 V crossing, at both `ibias` ends, and fails below 50 mV.
+     - Every PMOS diode is `pfet_01v8_lvt`. The headroom table covers every device of `ota` and `bias` and the `ibias` pin, at every corner and the two supply crossings (ff 125 °C 1.62 V, ss −40 °C 1.98 V), at both `ibias` ends, and fails below 50 mV.
      - `tests/test_sizing.py` (49 mV fails, 51 mV passes), `make sizing`. The ss_cold crossing with a transistor source on `ibias` remains for part 2.
    * - R7
      - The offset and area budgets were low.
      - medium
      - The matching budget uses the kit's coefficients per device and is evaluated at both `ibias` ends. The pair has 32 fingers of 7.5/2 µm, 480 µm² per side, and the mirror units were lengthened to 20 µm. The area row stays a stretch row for part 4.
-     - `spec:offset` and `spec:offset_high` over 30 seeds after extraction (`make signoff-gyrator`), and `tests/test_sizing.py`. The budget with the largest corner mean misses the 3.9 mV target (5.31 mV at 1 µA) and is listed as `plan:sizing:offset_worst_corner`. The figures are in the sizing note.
+     - `spec:offset` and `spec:offset_high` over 30 seeds after extraction (`make signoff-gyrator`), and `tests/test_sizing.py`. Since the replica bias the budget with the largest corner mean meets the 3.9 mV target (3.64 mV at 1 µA). The figures are in the sizing note.
    * - R8
      - The rebuilt check compared a file with itself.
      - medium
@@ -68,7 +68,7 @@ First review (R1 to R12)
    * - R11
      - The drain difference and the current terms were missing from the offset budget.
      - medium
-     - The other side carries a diode load of the same PMOS units, so both pair drains sit at the same voltage. The translation branch `trans` is cascoded by `vbnf` like the sinks, so it copies at the sinks' Vds. The budget counts the sink error double and includes the translation devices.
+     - The other side folds through a cascode of the same density into a diode load, so both pair drains sit at the same voltage. The sinks take their gate line from a replica of the output half in the `bias` cell, so the translation branch sets only the current level. The budget counts the sink error double and includes the replica devices.
      - `spec:offset` over 30 seeds, and the offset budget test in `tests/test_sizing.py`.
    * - R12
      - `modes.return_mv` measured the bench's own servo.
@@ -102,7 +102,7 @@ Second review (cases 1 to 5)
    * - 4
      - The offset row left out the NMOS-to-PMOS translation error.
      - fixed
-     - The case holds: `ngspice -b doc/runs/translation_error.sp`, run from the repository root after `make netlists`, moves the buffer offset from −0.26 mV to +1.81 mV when 1 % more current (40 nA of 4 µA) is pulled from the PMOS diode, against 2.2 mV estimated. The offset and gm benches now bias the `ota` from the `bias` cell with its mismatch, so only `ibias` comes from outside, and the translation devices are in the matching budget.
+     - The case held for the first cells: 1 % more current pulled from the PMOS diode moved the buffer offset from −0.26 mV to +1.81 mV, against 2.2 mV estimated. With the replica bias the translation sets only the current level: `ngspice -b doc/runs/translation_error.sp`, run from the repository root after `make netlists`, now gives +0.0818 mV before and +0.0821 mV after 1 % more pull (5 nA of 0.5 µA). The offset and gm benches bias the `ota` from the `bias` cell with its mismatch, so only `ibias` comes from outside.
    * - 5
      - Offset and gm mismatch had no set `ibias` point.
      - fixed

@@ -8,16 +8,16 @@
 vdd vdd 0 1.8
 vcm vcm 0 0.648
 iin 0 ibias 1u
-xbias ibias vbp vbpc vbnf vdd 0 bias
-xdut vcm out out vbp vbpc ibias vbnf vdd 0 ota
+xbias ibias vbp vbpc vbn vbnf vcm vdd 0 bias
+xdut vcm out out vbp vbpc vbn vbnf vdd 0 ota
 iextra vbp 0 0
 
 .control
 op
 let vos_mv = (v(out) - v(vcm)) * 1000
 print vos_mv
-* the translation branch carries 4 uA at ibias = 1 uA
-alter iextra dc = 40n
+* the translation branch carries 0.5 uA at ibias = 1 uA
+alter iextra dc = 5n
 op
 let vos_mv = (v(out) - v(vcm)) * 1000
 print vos_mv
