@@ -45,6 +45,10 @@ def threshold_sigma(coefficient, area):
     return coefficient / math.sqrt(area)
 
 
+def quadrature(terms):
+    return math.sqrt(sum(term.value ** 2 for term in terms))
+
+
 @dataclass(frozen=True)
 class OffsetBudget:
     ibias: float
@@ -54,7 +58,7 @@ class OffsetBudget:
 
     @property
     def sigma(self):
-        return math.sqrt(sum(term.value ** 2 for term in self.terms))
+        return quadrature(self.terms)
 
     @property
     def total(self):
@@ -72,12 +76,12 @@ class GmBudget:
     limit: float = GM_MISMATCH_LIMIT
 
     @property
-    def sigma(self):
-        return math.sqrt(sum(term.value ** 2 for term in self.terms))
+    def passed(self):
+        return quadrature(self.terms) <= self.limit
 
     @property
-    def passed(self):
-        return self.sigma <= self.limit
+    def sigma(self):
+        return quadrature(self.terms)
 
 
 def offset_budget(table, coefficients, ibias, mean, ota=devices.OTA, bias=devices.BIAS):
