@@ -6,11 +6,11 @@ from pathlib import Path
 import klayout.db as db
 
 from blocks.gyrator import devices
-from blocks.gyrator.layout import (BAND_GAP, PAIR_GAP, TRACK, WIRE, Router, adopt, by_name, place, polarity, rail,
-                                   region, wire)
+from blocks.gyrator.layout import (BAND_GAP, PAIR_GAP, TRACK, WIRE, Router, adopt, by_name, label_ports, place,
+                                   polarity, rail, region, wire)
 from jerboa import tech
 from jerboa.layout import guard, mirror, mos
-from jerboa.layout.common import Block, label, new_layout, rect, unique_name
+from jerboa.layout.common import Block, new_layout, rect, unique_name
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -169,18 +169,9 @@ def bias(layout, groups=devices.BIAS, ports=devices.BIAS_PORTS, name="bias"):
     channel = db.DBox(0, (at["pair"] * inputs.box).top, width, (at["pmos"] * pmos.box).bottom)
     route(top, regions, channel)
 
-    # PORT LABELS
     rails = {nmos.extra["ring"].net: at["nmos"] * nmos.extra["ring"].sides[0],
              pmos.extra["ring"].net: at["pmos"] * pmos.extra["ring"].sides[1]}
-    for port in ports:
-        if port in rails:
-            metal, box = "met1", rails[port]
-        else:
-            metal, box = next(((metal, box) for pins in regions.values() for net, metal, box in pins if net == port),
-                              (None, None))
-        if box is None:
-            raise ValueError(f"port {port} has no metal in the layout")
-        label(top, metal, port, box.center().x, box.center().y)
+    label_ports(top, ports, rails, regions)
     return top
 
 

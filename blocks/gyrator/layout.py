@@ -225,6 +225,20 @@ class Router:
             wire(self.cell, net, x, [box, line])
 
 
+# PORT LABELS
+def label_ports(top, ports, rails, regions):
+    """Rails on their ring's met1, every other port on a met2 track of its net."""
+    for port in ports:
+        if port in rails:
+            metal, box = "met1", rails[port]
+        else:
+            metal, box = next(((metal, box) for pins in regions.values() for net, metal, box in pins if net == port),
+                              (None, None))
+        if box is None:
+            raise ValueError(f"port {port} has no metal in the layout")
+        label(top, metal, port, box.center().x, box.center().y)
+
+
 # OTA
 def ota(layout, groups=devices.OTA, ports=devices.OTA_PORTS, name="ota"):
     """Draw the transconductor from its device table; returns the top cell."""
@@ -260,18 +274,9 @@ def ota(layout, groups=devices.OTA, ports=devices.OTA_PORTS, name="ota"):
     joined = {("pmos_side", pmos.extra["bridge"]), ("nmos_side", nmos.extra["bridge"])}
     Router(top, regions, channel).route_all(joined)
 
-    # PORT LABELS
     rails = {pmos.extra["ring"].net: pmos_at * pmos.extra["ring"].sides[1],
              nmos.extra["ring"].net: nmos_at * nmos.extra["ring"].sides[0]}
-    for port in ports:
-        if port in rails:
-            metal, box = "met1", rails[port]
-        else:
-            metal, box = next(((metal, box) for pins in regions.values() for net, metal, box in pins if net == port),
-                              (None, None))
-        if box is None:
-            raise ValueError(f"port {port} has no metal in the layout")
-        label(top, metal, port, box.center().x, box.center().y)
+    label_ports(top, ports, rails, regions)
     return top
 
 
