@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor had two reviews, the first with findings R1 to R12 and the second with cases 1 to 5. The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level, part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had two reviews, the first with findings R1 to R12 and the second with cases 1 to 5, and the replica bias of the `ota` and `bias` cells had a review of its own (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level, part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -107,3 +107,52 @@ Second review (cases 1 to 5)
      - Offset and gm mismatch had no set `ibias` point.
      - fixed
      - The locked rows run at the lowest `ibias` (1 µA), and the own rows `offset_high` and `gm_mismatch_high` run at the highest (2.67 µA). Each point is judged on its own. The matching budget is evaluated at both ends.
+
+Review of the replica bias
+--------------------------
+
+The `ota` and `bias` cells were changed so that the output balances by construction: a replica of the output half in the `bias` cell sets the gate line of every sink, and `ibias` sets only the current level. One reviewer who had no part in the change worked cases through it, given the requirements of the change and the plan. The reviewer used schematic netlists and one-thread ngspice runs, with an ideal source on `vcm`, and extracted nothing. Its check of the old cells reproduced −1.94 mV at ss_cold and +1.73 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - B1
+     - The bias lines carry about half of each OTA's input-referred noise (129.6 against 92.1 nV/√Hz with ideal lines at 100 kHz, tt, 1 µA), mostly from `rsink`, and both OTAs share it. The replica also cancels the noise of `vbp`: with only `vbn` ideal the noise rises to 459 nV/√Hz at 1 kHz.
+     - low
+     - None yet, since the specification has no noise row. Any filter must act on `vbp` and `vbn` together.
+     - Open: a noise figure with real against ideal lines when a noise row is set.
+   * - B2
+     - The OTA output resistance at 2.67 µA is 58.6 MΩ to 75.8 MΩ at the lock corners and 29.3 MΩ at ff 125 °C 1.62 V, below the plan's 20·RD (82 MΩ). The first cells gave 55.6 MΩ to 63.8 MΩ and 20.7 MΩ. The extra loss at `c` is RD/Rout, about 6 % at tt and 12 % at the crossing.
+     - medium
+     - None in this part. Longer `fold_out` or `srcc_out` units are the lever, and the loop sizing decides between them and a Q allowance.
+     - Listed as `plan:sizing:ota_output_resistance`; the `q` row at 2.67 µA in part 2.
+   * - B3
+     - At ff 125 °C 1.62 V and 2.67 µA the margins are 66 mV (`trans`) to 79 mV (`sink_out`), and the buffer offset stays within ±0.5 mV only for out − vcm ≥ −90 mV, against −210 mV to −300 mV elsewhere.
+     - low
+     - None; the rule holds. The DC current and swing of R15 are stated against this point.
+     - The headroom table of `make sizing`; the DC-range bench of part 2.
+   * - B4
+     - 1 nA drawn from `vbn`, `rt` or `rf` moves the buffer offset by 0.086 mV to 0.088 mV at ff 125 °C, against 0.0001 mV from `vbp`, so about 4 nA of unmatched leakage fits beside the 0.12 mV systematic offset. The `rpair` well holds 32 fingers in a row of its own, the ota pair well 64.
+     - low
+     - None yet; a watch item for the extracted offset with well diodes.
+     - The offset rows after extraction at ff_hot.
+   * - B5
+     - The supply stays under 40 µA with more margin than the sum shows, because `trans` copies about 8 % less than its width ratio (35.44 µA to 37.82 µA simulated, 39.41 µA nominal).
+     - low
+     - Kept as a budget item: the nominal sum itself is below 40 µA, and the sizing note names the shortfall.
+     - The `supply` row at every corner, and the sum against the bench at tt in `make sizing`.
+
+Cases that held in the reviewer's runs:
+
+* Systematic buffer offset of +0.053 mV to +0.192 mV at the five corners and the two supply crossings, both `ibias` ends.
+* 300 samples at 1 µA with two buffers on one `bias` cell: mean ± 3σ inside ±3.55 mV at every corner. The two OTAs' offsets correlate by 0.30 to 0.38, which puts the shared replica at σ of 0.57 mV to 0.69 mV.
+* No zero-current or latched state. Ramps of 100 ns, 10 µs and 1 ms, `ibias` switched on after VDD, and transients from forced states (`vbn` at 0 or VDD, `vbp` at VDD, all lines off) end within 1.1 µV at the output and 5 mV on every bias line, after about 30 µs.
+* The `vbn` loop, broken at the `rsink` gates with its load kept, crosses unity gain at 0.51 MHz to 1.16 MHz with about 85° of phase margin at all fourteen points.
+* The ac transconductance lags by 8.73 mrad (1.98 V) and 8.83 mrad (1.62 V) at 125 °C and 1 µA, without the switch and the `vcm` buffer.
+* `rpair` loads `vcm` with 0.015 pF to 0.021 pF.
