@@ -411,6 +411,12 @@ def test_replica_out_of_the_ota_ratio_raises():
         sizing.currents(1e-6, bias=with_counts(devices.BIAS, rpair=16))
 
 
+def test_replica_that_does_not_close_raises():
+    bias = tuple(dataclasses.replace(group, d="vbnx") if group.name in ("rfold", "rsrcc") else group for group in devices.BIAS)
+    with pytest.raises(sizing.SizingError, match="drives vbn"):
+        sizing.currents(1e-6, bias=bias)
+
+
 def test_sink_off_the_replica_line_raises():
     bias = tuple(dataclasses.replace(group, g="ibias") if group.name == "rsink" else group for group in devices.BIAS)
     with pytest.raises(sizing.SizingError, match="vbn"):

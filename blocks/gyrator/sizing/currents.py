@@ -91,6 +91,8 @@ def currents(ibias, ota=devices.OTA, bias=devices.BIAS):
     for mirror in (sink, sink_replica, replica_sink):
         if mirror.unit != sink.unit or mirror.g != replica_sink.g:
             raise SizingError(f"{mirror.name} is not a unit of {sink.name} on vbn")
+    if not any(entry.d == replica_sink.g for entry in bias):
+        raise SizingError(f"nothing in the replica drives {replica_sink.g}, the gate line of {replica_sink.name}")
     if replica_pair.unit != pair.unit or replica_pair.count * tail.count != 2 * pair.count * replica_tail.count:
         raise SizingError(f"{replica_pair.name} does not run at the current density of {pair.name}")
 
