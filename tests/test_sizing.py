@@ -313,6 +313,13 @@ def test_measured_values_without_a_netlist_raise(tmp_path):
         sizing.measured_spread("offset", path, netlists)
 
 
+def test_supply_deck_runs_at_the_highest_ibias(tmp_path):
+    assert sizing.bench_ibias(sizing.SUPPLY_ROW) == pytest.approx(max(sizing.IBIAS))
+    text = (sizing.BENCHES / "supply.sp").read_text().replace("ibias 2.67u", "ibias 2.66u")
+    (tmp_path / "supply.sp").write_text(text)
+    assert sizing.bench_ibias(sizing.SUPPLY_ROW, tmp_path) != pytest.approx(max(sizing.IBIAS))
+
+
 def test_signoff_decks_run_at_the_ibias_ends():
     for ibias, offset, gm in zip(sizing.IBIAS, sizing.OFFSET_BENCHES, sizing.GM_BENCHES):
         assert sizing.bench_ibias(offset) == pytest.approx(ibias)

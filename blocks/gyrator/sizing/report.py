@@ -81,6 +81,8 @@ def supply_section(args, nominal):
 
     name = f"supply sum against the {SUPPLY_ROW} bench at {nominal.name}"
     try:
+        if not math.isclose(bench_ibias(SUPPLY_ROW, args.benches), max(IBIAS), rel_tol=1e-6):
+            raise MeasurementError(f"bench {SUPPLY_ROW} does not run at {max(IBIAS) * 1e6:g} uA")
         measured = measured_value(SUPPLY_ROW, args.measured, args.netlists, nominal.name)
     except MeasurementError as error:
         lines.append(f"  {status(name, False)} {error}")
