@@ -2,10 +2,10 @@ PYTHON := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-BLOCK_CELLS := ota bias
+BLOCK_CELLS := ota bias gyrator
 PRIMITIVES := prim_nfet prim_nfet_lvt prim_pfet prim_pfet_lvt prim_pair prim_nmirror prim_pmirror
 
-.PHONY: all venv netlists layouts primitives commit-netlists sizing compare-gm check-layout \
+.PHONY: all venv netlists layouts primitives commit-netlists decks sizing compare-gm check-layout \
 	signoff-gyrator signoff-primitives pytest test clean
 
 all: netlists layouts signoff-gyrator
@@ -33,6 +33,9 @@ netlists: venv
 layouts: venv
 	$(PYTHON) -m blocks.gyrator.layout build/gds
 	$(PYTHON) -m blocks.gyrator.bias_layout build/gds
+
+decks: venv
+	$(PYTHON) benches/gyrator_decks.py
 
 primitives: venv
 	$(HDL21) -m jerboa.build_primitives netlists

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor had two reviews, the first with findings R1 to R12 and the second with cases 1 to 5, and the replica bias of the `ota` and `bias` cells had a review of its own (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level, part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16, and the replica bias of the `ota` and `bias` cells had a review of its own (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -18,18 +18,18 @@ First review (R1 to R12)
    * - R1
      - RD returned its signal current into the shared `vcm`, so positive-mode Q halved and negative mode lost its damping.
      - high
-     - RD returns to `vrd` with a buffer of its own; the OTA references see `vcm` only.
-     - Open, part 2: sizing test on gm1·|Z_shared| ≤ 0.02 and the `zin` rows with both modes' Q within 10 %.
+     - RD returns to `vrd` with a buffer of its own. OTA2's reference has a second buffer (`vcm2`), because on one shared `vcm` the swing of `c` at OTA2's reference gate reached OTA1 through the inductive output impedance of the buffer: a run of the schematic with OTA2 on `vcm`, made outside the repository before `vcm2` was added, gave Q 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA.
+     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm2` (worst 6.1e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.001 to 1.021 on the schematic (`make signoff-gyrator`).
    * - R2
      - Matched mirrors in the signal path put poles at 2 to 4 MHz and more lag than the loss angle.
      - high
      - The `ota` takes its output from one pair drain through a folded cascode. No mirror carries signal; the replica side ends in a diode load. The excess phase is computed in the sizing code from simulated gm and capacitances at 125 °C and the lowest `ibias`, and fails above 0.015 rad per OTA.
-     - `tests/test_sizing.py` (a lag just past the budget fails), `make sizing`. The `zin` rows at ff_hot remain for part 2.
+     - `tests/test_sizing.py` (a lag just past the budget fails), `make sizing`, and the `zin` rows on the schematic at ff_hot (Q at least 7.88).
    * - R3
      - ngspice drops the temperature coefficient of `res_xhigh_po`.
      - medium
-     - Sizing carries tc1 and tc2; the `zin_tc` bench restores the drift.
-     - Open, part 2.
+     - Sizing carries tc1 and tc2; the `zin_tc` bench restores the drift. See R14 for what ngspice-45 really does.
+     - As R14.
    * - R4
      - Negative mode is stable only for source impedance below Rs, and a fixed servo fails one direction of the mode change.
      - high
@@ -39,7 +39,7 @@ First review (R1 to R12)
      - The total current counted `ibias` twice.
      - medium
      - `ibias` is sourced into an NMOS diode, so VDD current plus `ibias` counts each current once. The `bias` cell of part 1 already takes `ibias` into the diode `diode`.
-     - For two `ota` cells and the `bias` cell: the own row `supply` (at most 40 µA at the highest `ibias`, every corner), compared at tt in `make sizing` with the hand sum of the branch currents (fails beyond 15 %). The comparison with `zin.itotal_ua` stays open for part 2.
+     - For two `ota` cells and the `bias` cell: the own row `supply` (at most 40 µA at the highest `ibias`, every corner). For the block: `make sizing` sums the branch currents from the unit counts and the unit currents of an operating point and compares the sum with `zin.itotal_ua` of the sign-off at tt and 1.835 µA, within 5 %: 33.89 µA against 33.92 µA. `tests/test_loop.py` fails a factor of 2.
    * - R6
      - PMOS diodes of the regular device and an NMOS feeding one ran out of headroom at ss_cold.
      - medium
@@ -59,12 +59,12 @@ First review (R1 to R12)
      - A telescopic cascode on the pair drain had no headroom at ff_hot.
      - high
      - Folded-cascode output. The folding sinks were left without their own cascode, because the stack of sink, sink cascode and fold cascode under `vcm` = 0.58 V did not fit at the 1.62 V crossings with the sinks in strong inversion. The fold cascode alone sets the output resistance.
-     - Headroom table with the output held at `vcm`, `make sizing`. The `zin` rows at ff_hot remain for part 2.
+     - Headroom table with the output held at `vcm`, `make sizing`, and the `zin` rows on the schematic at ff_hot.
    * - R10
      - `vcm` carries signal through the reference gates.
      - high
-     - Low-impedance `vcm` buffer and the reference-coupling lag in the per-OTA budget.
-     - Open, part 2.
+     - Two-stage buffers with Gm_b of 175 µS to 227 µS at 100 kHz and 0.71 pF of compensation at the high cap corner, one for each OTA reference. The lag ω·Cgt/(2·Gm_b) has a share of 3 mrad in the per-OTA budget and enters the loop model of the sizing.
+     - `make sizing`, reference table: worst lag 1.76 mrad (ss_cold, 2.67 µA, Cgt 0.98 pF). `tests/test_reference.py` (Gm_b of 99 µS and a lag just past the share fail). The `q_modes` row at ss_cold.
    * - R11
      - The drain difference and the current terms were missing from the offset budget.
      - medium
@@ -89,12 +89,12 @@ Second review (cases 1 to 5)
      - what was done
    * - 1
      - Positive mode can oscillate with `in` open or lightly loaded.
-     - not built yet
-     - The gyrator is part 2. The rule is kept for it: the datasheet gives the positive-mode load range, and `stable` tests it at both `ibias` ends. Listed in `signoff/pending`.
+     - holds on the schematic
+     - Rz in series with C, sized as in R13. The locked row `load_stability` kicks the block with `in` open, with 10 pF and with 100 pF at both `ibias` ends: at most 0.042 of the kick is left after 100 µs at every corner on the schematic (`make signoff-gyrator`). The row after extraction waits for the layout.
    * - 2
      - Negative mode needs a servo on `c`, which has no pin.
      - not built yet
-     - Part 2 defines the servo on the mean current into `in` or adds a buffered sense pin, and benches and datasheet use the same servo. Listed in `signoff/pending`.
+     - The `zin` bench holds negative mode with a stiff source whose DC level is searched so that no DC current flows into `in` (block pins only; at most 8 secant steps, stopping below 10 pA). A servo in a transient, whose sign follows `mode`, comes with the `modes` bench of part 2b. Listed in `signoff/pending`.
    * - 3
      - `modes.stable` can print 1 for a latched block.
      - not built yet
@@ -107,6 +107,39 @@ Second review (cases 1 to 5)
      - Offset and gm mismatch had no set `ibias` point.
      - fixed
      - The locked rows run at the lowest `ibias` (1 µA), and the own rows `offset_high` and `gm_mismatch_high` run at the highest (2.67 µA). Each point is judged on its own. The matching budget is evaluated at both ends.
+
+Review of the revision after the first cells (R13 to R16)
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R13
+     - Rz sized from a run with ideal passives under-compensates at ff_hot.
+     - high
+     - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag. Rz is the shortest bar whose first frequency of negative loss in positive mode lies at least 1.5 times above the resonance of L with the open pin (the OTA terminals only, no wiring), at every corner and tuning point. The factor covers the 30 % by which the model may miss that frequency. This gives a bar of 2.7 µm, 19.6 kΩ at tt, about the plan's 19 kΩ; the least margin is at ff_hot and 1 µA. A first sizing that counted 1.5 pF of wiring at `in` chose a 2.2 µm bar, and `load_stability` caught it: with `in` open at ff_hot and 1 µA the kick grew 11.6 times in 100 µs (`signoff run signoff/gyrator.toml` on that schematic).
+     - `make sizing` (Rz section, fails if the drawn bar is shorter than the sized one); `tests/test_loop.py` (the lag model against its first-order zero, the sizing picks the shortest bar that holds); `load_stability` and the `q` row at the highest `ibias` on the schematic.
+   * - R14
+     - ngspice applies only the constant part of the drift of `res_xhigh_po`.
+     - medium
+     - The claim did not reproduce here. With ngspice-45 a kit bar of 69.5 µm reads 512.4 kΩ at 27 °C, 125 °C and −40 °C, so the body, whose value depends on the voltage across it, gets no drift at all and only the heads drift. A plain resistor with the kit's whole coefficient reads 399.7 kΩ at 125 °C (−22 %), and one with the constant part only 450.9 kΩ. The `zin_tc` bench therefore restores the whole drift of RD, by a conductance across RD of (1/f − 1)/R, with f the kit's body factor and R a replica of RD bar for bar. The sizing carries the full coefficient.
+     - `make sizing` drift table from one ngspice run per temperature; `tests/test_passives.py`, which fails when the kit bar starts to follow a plain resistor with either coefficient; `tests/test_gyrator.py`, which evaluates the correction written in the deck against the sizing's figure at 125 °C, −40 °C and 27 °C. The locked `zin_tc` rows hold on the schematic at every corner (worst Q 6.66 and phase 81.46°, ff_hot).
+   * - R15
+     - The inductor carries little DC current and a small input swing.
+     - medium
+     - The sizing prints the most OTA2 can deliver into `in`, half its tail: 1.50 µA at 1 µA, 2.75 µA at 1.835 µA and 4.00 µA at 2.67 µA.
+     - Open, part 2b: DC-range and swing benches compared with the sizing's figures, and the datasheet.
+   * - R16
+     - The C array cannot sit over the OTAs as they are routed.
+     - medium
+     - The sizing's area estimate, from the gate areas times the footprint of the drawn `ota` (2.44), the plates and the bars, is 30 600 µm² before routing and 42 800 µm² with 40 % for it, against the stretch row of 30 000 µm².
+     - Open, part 4: the area of the laid-out gyrator.
 
 Review of the replica bias
 --------------------------

@@ -95,6 +95,143 @@ BIAS = (
 )
 
 
+# PASSIVE UNITS
+RESISTOR_WIDTH = 0.35  # res_xhigh_po_0p35, the only bar width used
+
+
+@dataclass(frozen=True)
+class Bar:
+    """One res_xhigh_po bar of the 0.35 um width."""
+
+    l: float  # um
+
+
+@dataclass(frozen=True)
+class Plate:
+    """One cap_mim_m3_1 unit."""
+
+    w: float  # um
+    l: float  # um
+
+
+@dataclass(frozen=True)
+class Chain:
+    """Bars in series from a to b, each a separate instance, bodies on sub."""
+
+    name: str
+    unit: Bar
+    count: int
+    a: str
+    b: str
+    sub: str = "vss"
+
+    def __post_init__(self):
+        if self.count < 1:
+            raise ValueError(f"{self.name}: count must be at least 1")
+
+    def nodes(self):
+        inner = [f"{self.name}_{index}" for index in range(1, self.count)]
+        return [self.a, *inner, self.b]
+
+
+@dataclass(frozen=True)
+class Bank:
+    """Plates in parallel, top plate first."""
+
+    name: str
+    unit: Plate
+    count: int
+    top: str
+    bottom: str
+
+    def __post_init__(self):
+        if self.count < 1:
+            raise ValueError(f"{self.name}: count must be at least 1")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple  # (port, net) pairs in the cell's port order
+
+
+RD_BAR = Bar(69.5)  # about 512 kohm
+DIVIDER_BAR = Bar(9.8)  # about 72 kohm
+RZ_BAR = Bar(2.7)  # about 19.6 kohm, the shortest the sizing allows
+C_PLATE = Plate(12.35, 12.35)  # about 0.31 pF
+
+# BUFFERS
+# Two-stage unity-gain buffer: a pmos pair with an nmos mirror drives an nmos sink against
+# pmos sources, compensated by two plates from the first-stage output to the buffer output.
+BUFFER_PORTS = ("inp", "out", "vbr", "vdd", "vss")
+BUFFER_P = Unit("pfet_01v8_lvt", 2.0, 4.0)  # tail, sources and the reference diode, one reference current each
+BUFFER_PAIR = Unit("pfet_01v8_lvt", 2.0, 4.0)
+BUFFER_N = Unit("nfet_01v8", 1.0, 4.0)  # mirror and sink, half the reference current each
+
+
+def buffer(sources):
+    return (
+        Group("tail", BUFFER_P, 1, "bt", "vbr", "vdd", "vdd"),
+        Group("pair_fb", BUFFER_PAIR, 1, "xm", "out", "bt", "bt"),
+        Group("pair_in", BUFFER_PAIR, 1, "x", "inp", "bt", "bt"),
+        Group("mirror_d", BUFFER_N, 1, "xm", "xm", "vss", "vss"),
+        Group("mirror_o", BUFFER_N, 1, "x", "xm", "vss", "vss"),
+        Group("sink", BUFFER_N, 2 * sources, "out", "x", "vss", "vss"),
+        Group("source", BUFFER_P, sources, "out", "vbr", "vdd", "vdd"),
+    )
+
+
+BUFFER_VCM = buffer(6)  # drives the reference gates of one OTA, or of OTA1 and the bias replica
+BUFFER_VRD = buffer(2)  # drives RD only
+BUFFER_COMPENSATION = Bank("cc", C_PLATE, 2, "x", "out")
+
+# GYRATOR
+GYRATOR_PORTS = ("in", "ibias", "mode", "vcm", "vdd", "vss")
+SWITCH = Unit("nfet_01v8_lvt", 4.0, 0.15)
+BIAS_NETS = ("vbp", "vbpc", "vbn", "vbnf")
+
+
+def ota_instance(name, inp, inn, out):
+    nets = {"inp": inp, "inn": inn, "out": out, "vdd": "vdd", "vss": "vss"}
+    return Instance(name, "ota", tuple((port, nets.get(port, port)) for port in OTA_PORTS))
+
+
+# OTA1 senses in through the switches and charges C at c; OTA2 senses c and returns its current to in.
+# OTA2's reference gate carries the large swing of c into its tail, so OTA2 gets a reference buffer
+# of its own (vcm2). On a shared vcm that swing reaches OTA1 through the inductive output impedance
+# of the buffer and adds loss in one mode and gain in the other.
+GYRATOR_CELLS = (
+    ota_instance("ota1", "a1p", "a1n", "c"),
+    ota_instance("ota2", "vcm2", "c", "in"),
+    Instance("bias", "bias", tuple((port, port) for port in BIAS_PORTS)),
+    Instance("buffer_vcm", "buffer_vcm", (("inp", "vdiv"), ("out", "vcm"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
+    Instance("buffer_vcm2", "buffer_vcm", (("inp", "vdiv"), ("out", "vcm2"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
+    Instance("buffer_vrd", "buffer_vrd", (("inp", "vcm"), ("out", "vrd"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
+)
+
+# mode 0 closes the pos switches (+L), mode 1 the neg switches (-L)
+GYRATOR_DEVICES = (
+    Group("sw_pos_p", SWITCH, 1, "a1p", "modeb", "in", "vss"),
+    Group("sw_pos_n", SWITCH, 1, "a1n", "modeb", "vcm", "vss"),
+    Group("sw_neg_p", SWITCH, 1, "a1p", "mode", "vcm", "vss"),
+    Group("sw_neg_n", SWITCH, 1, "a1n", "mode", "in", "vss"),
+    Group("inv_p", Unit("pfet_01v8", 1.0, 0.15), 1, "modeb", "mode", "vdd", "vdd"),
+    Group("inv_n", Unit("nfet_01v8", 0.5, 0.15), 1, "modeb", "mode", "vss", "vss"),
+    Group("reference", BUFFER_P, 1, "vbr", "vbr", "vdd", "vdd"),
+)
+
+GYRATOR_CHAINS = (
+    Chain("rd", RD_BAR, 8, "c", "vrd"),
+    Chain("rz", RZ_BAR, 1, "c", "cz"),
+    Chain("divider_top", DIVIDER_BAR, 16, "vdd", "vdiv"),
+    Chain("divider_bottom", DIVIDER_BAR, 9, "vdiv", "vss"),
+    Chain("reference_r", RD_BAR, 5, "vbr", "vss"),
+)
+
+GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"),)
+
+
 def spice(groups, name, ports):
     """Plain SPICE of a device table, for quick runs outside the Hdl21 flow."""
     lines = [f".subckt {name} {' '.join(ports)}"]

@@ -25,7 +25,7 @@ GM_TOLERANCE = 0.15
 SUPPLY_TOLERANCE = 0.15
 
 WORKERS = 4
-SWITCH = devices.Unit("nfet_01v8_lvt", 4.0, 0.15)
+SWITCH = devices.SWITCH
 SWITCH_VDS = 1e-3
 
 # GROUPS BY ROLE

@@ -8,19 +8,23 @@ from blocks.gyrator.sizing.balance import buffer_offset, supply_agrees, supply_w
 from blocks.gyrator.sizing.bench import check_netlist, instances, simulate
 from blocks.gyrator.sizing.config import (
     BENCHES, BUILD, FREQUENCY, GM_BENCHES, GM_ROWS, HEADROOM_LIMIT, IBIAS, LOCK, MEASURED, NETLISTS, NOMINAL,
-    OFFSET_BENCHES, OFFSET_ROWS, PAIR_OUT, PAIR_REPLICA, SUPPLY_LIMIT, SUPPLY_ROW, SUPPLY_TOLERANCE, SWITCH,
+    OFFSET_BENCHES, OFFSET_ROWS, PAIR_OUT, PAIR_REPLICA, ROOT, SUPPLY_LIMIT, SUPPLY_ROW, SUPPLY_TOLERANCE, SWITCH,
     SYSTEMATIC_LIMIT, TABLE, WORKERS,
 )
 from blocks.gyrator.sizing.currents import currents, device_table, group
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
 from blocks.gyrator.sizing.gmid import GmIdTable, gm_agrees, predict_gm
 from blocks.gyrator.sizing.headroom import exemptions, headroom_failures, margins
+from blocks.gyrator.sizing.loop_report import SIGNOFF_REPORT, ZIN_LOG, loop_sections
 from blocks.gyrator.sizing.kit import CROSSINGS, lock_corners
 from blocks.gyrator.sizing.matching import gm_mismatch_budget, offset_budget, pelgrom
 from blocks.gyrator.sizing.measured import bench_ibias, measured_spread, measured_value
 from blocks.gyrator.sizing.phase import excess_phase
 from blocks.gyrator.sizing.verdict import Outcome, greatest, least, status, verdict
 from jerboa.spice import NgspiceError
+
+
+DOC = ROOT / "doc" / "sizing_report.txt"
 
 
 def label(corner_name, ibias):
@@ -308,6 +312,7 @@ def report(args):
     sections.append(measured_section(args, nominal, offset_budgets, gm_budgets))
     sections.append(phase_section(corners, conditions, points, switch))
     sections.append(headroom_section(conditions, points))
+    sections.append(loop_sections(args, corners))
 
     lines = []
     outcomes = []
@@ -330,6 +335,9 @@ def main(argv=None):
     parser.add_argument("--switch-w", default=SWITCH.w, type=float)
     parser.add_argument("--switch-l", default=SWITCH.l, type=float)
     parser.add_argument("--workers", default=WORKERS, type=int)
+    parser.add_argument("--zin-log", default=ZIN_LOG, type=Path)
+    parser.add_argument("--signoff-report", default=SIGNOFF_REPORT, type=Path)
+    parser.add_argument("--doc", default=DOC, type=Path)
     args = parser.parse_args(argv)
     try:
         lines, failures = report(args)
@@ -340,4 +348,5 @@ def main(argv=None):
     print(text, end="")
     args.build.mkdir(parents=True, exist_ok=True)
     (args.build / "report.txt").write_text(text)
+    args.doc.write_text(f"Sizing report, written by make sizing (python -m blocks.gyrator.sizing)\n\n{text}")
     return 1 if failures else 0

@@ -1,0 +1,110 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from blocks.gyrator import devices
+from blocks.gyrator.sizing import passives
+from blocks.gyrator.sizing.reference import subcircuits
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+NETLIST = ROOT / "netlists" / "gyrator.spice"
+OWN_CELLS = {"ota", "bias", "buffer_vcm", "buffer_vrd", "gyrator"}
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__cap_mim_m3_1",
+}
+
+
+# DECKS
+def test_committed_decks_match_their_generator(tmp_path):
+    subprocess.run([sys.executable, str(BENCHES / "gyrator_decks.py"), str(tmp_path)], check=True)
+    for name in ("zin", "zin_tc", "load"):
+        assert (tmp_path / f"{name}.sp").read_text() == (BENCHES / f"{name}.sp").read_text(), f"rerun benches/gyrator_decks.py for {name}"
+
+
+def test_zin_feeds_each_block_from_its_own_supplies():
+    text = (BENCHES / "zin.sp").read_text()
+    for side, mode in (("pos", "0"), ("neg", "{vdd}")):
+        assert f"vdd_{side} vdd_{side} 0 {{vdd}}" in text
+        assert f"iib_{side} ibsup_{side} ibias_{side} dc 1u" in text
+        assert f"vmode_{side} mode_{side} 0 {mode}" in text
+        assert f"(-i(vdd_{side})-i(vib_{side}))*1e6" in text
+    assert "ccouple_pos drive_pos coupled_pos 1u" in text
+    assert re.search(r"while \(const\.steps < \d+\)", text), "the source search must be limited by a count"
+
+
+def correction(temp, rsheet):
+    """The zin_tc correction factor as the deck writes it, evaluated here."""
+    line = next(line for line in (BENCHES / "zin_tc.sp").read_text().splitlines() if line.startswith("bcorrect_pos"))
+    factor = line.split("*(-i(vreplica)/0.1)*")[1]
+    factor = factor.replace("^", "**").replace("sw_sky130_fd_pr__res_xhigh_po_rs", repr(rsheet)).replace("temper", repr(temp))
+    return eval(factor)
+
+
+@pytest.mark.parametrize("temp, level", [(125.0, "low"), (-40.0, "high"), (27.0, "nominal")])
+def test_zin_tc_restores_the_drift_the_simulator_leaves_out(temp, level):
+    kit = passives.default_kit()
+    assert correction(temp, kit.sheet[level]) == pytest.approx(passives.missing_drift(level, temp), rel=1e-9, abs=1e-12)
+
+
+def test_zin_tc_correction_sign():
+    assert correction(125.0, 2000.0) > 0.2
+    assert correction(-40.0, 2000.0) < -0.1
+
+
+def test_zin_tc_replica_is_rd_bar_for_bar():
+    text = (BENCHES / "zin_tc.sp").read_text()
+    rd = next(chain for chain in devices.GYRATOR_CHAINS if chain.name == "rd")
+    bars = re.findall(r"^xreplica_\d+ .* sky130_fd_pr__res_xhigh_po_0p35 l=(\S+)$", text, re.MULTILINE)
+    assert [float(length) for length in bars] == [rd.unit.l] * rd.count
+
+
+def test_load_kicks_scale_with_the_load():
+    text = (BENCHES / "load.sp").read_text()
+    kicks = dict(re.findall(r"^ikick_(\w+) 0 in_\w+ dc 0 pulse\(0 (\S+) ", text, re.MULTILINE))
+    assert float(kicks["c100p"]) > float(kicks["c10p"]) > float(kicks["open"]) > 0
+    assert text.count('echo "kick_left = ') == 6
+    assert "cload_open" not in text
+
+
+# NETLIST
+def test_gyrator_netlist_holds_kit_devices_and_own_cells_only():
+    cells = subcircuits(NETLIST)
+    assert set(cells) == OWN_CELLS
+    for name, (_, cards) in cells.items():
+        for card in cards:
+            fields = card.split()
+            assert fields[0][0].lower() == "x", f"{name}: {fields[0]} is not a subcircuit instance"
+            model = next(field for field in fields[1:] if field in KIT_DEVICES | OWN_CELLS)
+            if model in OWN_CELLS:
+                assert not re.search(r"\bm\s*=", card), f"{name}: {fields[0]} carries m="
+                assert "=" not in card, f"{name}: {fields[0]} carries parameters"
+
+
+def test_gyrator_counts_follow_the_tables():
+    cells = subcircuits(NETLIST)
+    cards = cells["gyrator"][1]
+    for chain in devices.GYRATOR_CHAINS:
+        assert sum(card.split()[0].startswith(f"x{chain.name}_") for card in cards) == chain.count
+    plates = [card for card in cards if "sky130_fd_pr__cap_mim_m3_1" in card.split()]
+    assert len(plates) == sum(bank.count for bank in devices.GYRATOR_BANKS)
+    assert cells["gyrator"][0] == devices.GYRATOR_PORTS
+
+
+def test_each_ota_reference_has_its_own_buffer():
+    references = {instance.name: dict(instance.nets) for instance in devices.GYRATOR_CELLS}
+    drivers = {nets["out"]: name for name, nets in references.items() if name.startswith("buffer")}
+    assert references["ota2"]["inp"] in drivers
+    assert references["ota2"]["inp"] != "vcm"
+    assert drivers[references["ota2"]["inp"]] != drivers["vcm"]
+
+
+def test_compensation_stays_under_a_picofarad_at_the_high_corner():
+    bank = devices.BUFFER_COMPENSATION
+    assert bank.count * passives.plate_capacitance(bank.unit.w, bank.unit.l, "high") <= 1e-12
+    assert not math.isclose(passives.plate_capacitance(bank.unit.w, bank.unit.l, "high"), passives.plate_capacitance(bank.unit.w, bank.unit.l, "nominal"))

@@ -1,6 +1,6 @@
 # jerboa-cells
 
-jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.db, each with a matching Hdl21 netlist generator, and the blocks built from them. The first block is a grounded synthetic inductor (an OTA-C gyrator, L = C/(gm1·gm2)) whose transconductor `ota` is laid out here.
+jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.db, each with a matching Hdl21 netlist generator, and the blocks built from them. The first block is a grounded synthetic inductor (an OTA-C gyrator, L = C/(gm1·gm2)). Its transconductor `ota` and bias cell `bias` are laid out; the whole block `gyrator` exists as a schematic and is signed off on it.
 
 ## Commands
 
@@ -9,7 +9,7 @@ jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.
 | `make` | builds every netlist and layout and runs the gyrator sign-off |
 | `make test` | runs the tests, the own layout checks and every sign-off configuration |
 
-`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit.
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the `zin`, `zin_tc` and `load` decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`.
 
 ## Required tools
 
@@ -22,7 +22,7 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `jerboa/` | design rules (`tech.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
 | `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells |
 | `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
-| `benches/` | ngspice decks of the specification |
+| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp` and `load.sp` are written by `gyrator_decks.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | sizing report and the design review table |
