@@ -199,17 +199,23 @@ def instances(point, cell, entry):
 
 
 # NETLIST AND RUN
-def check_netlist(path, name, groups):
-    """The Hdl21 netlist must hold exactly the instances of the device table."""
+def cards(path):
+    """The lines of a SPICE file with continuations joined and comments dropped."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path}: netlist not found")
+        raise SizingError(f"{path}: netlist not found, build the netlists first")
     lines = []
     for raw in path.read_text().splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.startswith("*"):
             lines.append(raw)
+    return lines
+
+
+def check_netlist(path, name, groups):
+    """The Hdl21 netlist must hold exactly the instances of the device table."""
+    lines = cards(path)
     inside = False
     found = {}
     for line in lines:

@@ -38,7 +38,7 @@ def models_path():
     return kit_file("sky130.lib.spice")
 
 
-def lock_corners(path=LOCK):
+def corner_entries(path=LOCK):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: locked limits file not found")
@@ -46,6 +46,11 @@ def lock_corners(path=LOCK):
         entries = tomllib.load(file).get("corner")
     if not entries:
         raise SizingError(f"{path}: no [[corner]] entries")
+    return entries
+
+
+def lock_corners(path=LOCK):
+    entries = corner_entries(path)
     corners = []
     for entry in entries:
         try:

@@ -98,7 +98,8 @@ class OtaData:
         return self.value(self.admittance[drive], frequency)
 
 
-def read_sweep(path):
+def read_sweep(path, columns=5):
+    """Rows of a wrdata file with one frequency column; anything missing or unreadable raises."""
     path = Path(path)
     if not path.is_file():
         raise NgspiceError(f"{path}: ac data missing")
@@ -107,7 +108,7 @@ def read_sweep(path):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 5:
+        if len(fields) != columns:
             raise NgspiceError(f"{path}: unreadable line {line!r}")
         rows.append(tuple(number(field, str(path)) for field in fields))
     if not rows:
@@ -225,17 +226,9 @@ def zin_point(corner, current, mode, data, parts, reference_tau=0.0):
 
 def first_negative(data, parts, mode="positive", reference_tau=0.0):
     """Lowest frequency at which the real part of Zin falls below zero, or None within the data."""
-    previous = None
-    for frequency in data.frequencies:
-        real = input_impedance(mode, data, data, parts, frequency, reference_tau=reference_tau).real
-        if real < 0:
-            if previous is None:
-                return frequency
-            low_frequency, low_real = previous
-            fraction = low_real / (low_real - real)
-            return math.exp(math.log(low_frequency) + fraction * (math.log(frequency) - math.log(low_frequency)))
-        previous = (frequency, real)
-    return None
+    rows = [(frequency, input_impedance(mode, data, data, parts, frequency, reference_tau=reference_tau).real) for frequency in data.frequencies]
+    found = first_crossing(rows)
+    return None if math.isinf(found) else found
 
 
 # HAND FIGURES
@@ -246,11 +239,6 @@ def ideal_inductance(c, gm1, gm2):
 def series_resistance(gm1, gm2, rd):
     """Rs = 1/(gm1·gm2·RD), the loss of the positive inductor and the gain of the negative one."""
     return 1 / (gm1 * gm2 * rd)
-
-
-def sensitivities():
-    """Sensitivity of L to C, gm1 and gm2, the same in both modes."""
-    return {"C": 1.0, "gm1": -1.0, "gm2": -1.0}
 
 
 def loss_quality(frequency, c, rd, rz, lag):
@@ -385,20 +373,7 @@ def first_crossing(rows):
 
 
 def read_loss(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NgspiceError(f"{path}: loss sweep missing")
-    rows = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise NgspiceError(f"{path}: unreadable line {line!r}")
-        rows.append((number(fields[0], str(path)), number(fields[1], str(path))))
-    if not rows:
-        raise NgspiceError(f"{path}: no loss data")
-    return rows
+    return read_sweep(path, columns=2)
 
 
 def parse_gyrator(text, units, loss):

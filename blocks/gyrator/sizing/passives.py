@@ -8,7 +8,7 @@ from typing import NamedTuple
 
 from blocks.gyrator.sizing.config import LOCK
 from blocks.gyrator.sizing.errors import SizingError
-from blocks.gyrator.sizing.kit import kit_file
+from blocks.gyrator.sizing.kit import corner_entries, kit_file
 from jerboa.spice import NgspiceError, number, run_ngspice
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -27,15 +27,8 @@ DRIFT_TOLERANCE = 0.005
 
 # LOCK CORNERS
 def passive_corners(path=LOCK):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: locked limits file not found")
-    with open(path, "rb") as file:
-        entries = tomllib.load(file).get("corner")
-    if not entries:
-        raise SizingError(f"{path}: no [[corner]] entries")
     corners = {}
-    for entry in entries:
+    for entry in corner_entries(path):
         try:
             name, temp = entry["name"], float(entry["temp"])
         except (KeyError, TypeError, ValueError) as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from blocks.gyrator import devices
 from blocks.gyrator.sizing import passives
-from blocks.gyrator.sizing.bench import check_netlist, device_path
+from blocks.gyrator.sizing.bench import cards, check_netlist, device_path
 from blocks.gyrator.sizing.config import BUILD, FREQUENCY, IBIAS, NETLISTS, PAIR_REPLICA, WORKERS
 from blocks.gyrator.sizing.currents import group
 from blocks.gyrator.sizing.errors import SizingError
@@ -272,18 +272,9 @@ def worst(rows):
 # NETLIST
 def subcircuits(path):
     """Ports and instance cards of each subcircuit, continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: netlist not found, build the netlists first")
-    cards = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and cards:
-            cards[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            cards.append(raw)
     found = {}
     current = None
-    for card in cards:
+    for card in cards(path):
         fields = card.split()
         if fields[0].upper() == ".SUBCKT":
             current = fields[1]
