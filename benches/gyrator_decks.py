@@ -11,7 +11,9 @@ from blocks.gyrator import devices  # noqa: E402
 IBIAS = ("1u", "1.835u", "2.67u")  # lowest, middle and highest
 IBIAS_ENDS = ("1u", "2.67u")
 FREQUENCY = "100k"
-SECANT_STEPS = 8
+BRACKET = 0.1  # V either side of vcm
+BISECTION_STEPS = 12  # to 50 uV
+SECANT_STEPS = 4
 SECANT_RESIDUAL = 1e-11  # A, about 1 uV at c
 LOADS = (("open", 0.0), ("c10p", 10e-12), ("c100p", 100e-12))
 PIN_CAPACITANCE = 2e-12  # about what in carries of its own, for the kick size
@@ -51,15 +53,34 @@ def total_current(side):
 
 
 # ZIN AND ZIN_TC
-def secant(side):
-    """DC level of the stiff source at which no DC current flows into in; the search needs no sign."""
+def search(side):
+    """DC level of the stiff source at which no DC current flows into in.
+
+    Bisection inside a bracket around vcm, then secant steps; the count of each is fixed. The
+    bisection keeps the search off the flat ends, where the ota's saturate and a secant step runs away.
+    """
     lines = [
         "  op",
-        f"  let const.v0 = v(vcm_{side})",
-        f"  alter vsrc_{side} dc = $&const.v0",
+        f"  let const.low = v(vcm_{side}) - {BRACKET:g}",
+        f"  let const.high = v(vcm_{side}) + {BRACKET:g}",
+        f"  alter vsrc_{side} dc = $&const.low",
         "  op",
-        f"  let const.i0 = i(vsense_{side})",
-        "  let const.v1 = const.v0 + 1e-3",
+        f"  let const.i_low = i(vsense_{side})",
+        f"  repeat {BISECTION_STEPS}",
+        "    let const.middle = (const.low + const.high)/2",
+        f"    alter vsrc_{side} dc = $&const.middle",
+        "    op",
+        f"    let const.i_middle = i(vsense_{side})",
+        "    if const.i_middle*const.i_low > 0",
+        "      let const.low = const.middle",
+        "      let const.i_low = const.i_middle",
+        "    else",
+        "      let const.high = const.middle",
+        "    end",
+        "  end",
+        "  let const.v0 = const.low",
+        "  let const.i0 = const.i_low",
+        "  let const.v1 = const.high",
         f"  alter vsrc_{side} dc = $&const.v1",
         "  op",
         f"  let const.i1 = i(vsense_{side})",
@@ -106,6 +127,11 @@ def zin_deck(corrected):
         ".control",
         "set num_threads=1",
         "setplot const",
+        "let low = 0",
+        "let high = 0",
+        "let middle = 0",
+        "let i_low = 0",
+        "let i_middle = 0",
         "let v0 = 0",
         "let v1 = 0",
         "let v2 = 0",
@@ -122,10 +148,14 @@ def zin_deck(corrected):
             f"alter iib_pos dc = {ibias}",
             f"alter iib_neg dc = {ibias}",
         ]
-        lines += secant("neg")
+        lines += search("neg")
         lines += [
             "  let servo_na = i(vsense_neg)*1e9",
             "  echo \"servo_na = $&servo_na\"",
+            "  let settled_pos = (v(xpos.c)-v(xpos.vcm2))*1e3",
+            "  let settled_neg = (v(xneg.c)-v(xneg.vcm2))*1e3",
+            "  echo \"settled_mv = $&settled_pos\"",
+            "  echo \"settled_mv = $&settled_neg\"",
             f"  let itotal_pos = {total_current('pos')}",
             f"  let itotal_neg = {total_current('neg')}",
             "  echo \"itotal_ua = $&itotal_pos\"",

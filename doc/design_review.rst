@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16, and the replica bias of the `ota` and `bias` cells had a review of its own (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16, the gyrator schematic had a review of its own (C1 to C5), and so had the replica bias of the `ota` and `bias` cells (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -19,12 +19,12 @@ First review (R1 to R12)
      - RD returned its signal current into the shared `vcm`, so positive-mode Q halved and negative mode lost its damping.
      - high
      - RD returns to `vrd` with a buffer of its own. OTA2's reference has a second buffer (`vcm2`), because on one shared `vcm` the swing of `c` at OTA2's reference gate reached OTA1 through the inductive output impedance of the buffer: a run of the schematic with OTA2 on `vcm`, made outside the repository before `vcm2` was added, gave Q 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA.
-     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm2` (worst 6.1e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.001 to 1.021 on the schematic (`make signoff-gyrator`).
+     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm2` (worst 7.3e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.007 to 1.055 on the schematic (`make signoff-gyrator`). The spread left comes mostly from `cin`, which adds to L in one mode and takes from it in the other.
    * - R2
      - Matched mirrors in the signal path put poles at 2 to 4 MHz and more lag than the loss angle.
      - high
      - The `ota` takes its output from one pair drain through a folded cascode. No mirror carries signal; the replica side ends in a diode load. The excess phase is computed in the sizing code from simulated gm and capacitances at 125 °C and the lowest `ibias`, and fails above 0.015 rad per OTA.
-     - `tests/test_sizing.py` (a lag just past the budget fails), `make sizing`, and the `zin` rows on the schematic at ff_hot (Q at least 7.88).
+     - `tests/test_sizing.py` (a lag just past the budget fails), `make sizing`, and the `zin` rows on the schematic at ff_hot (Q at least 7.77).
    * - R3
      - ngspice drops the temperature coefficient of `res_xhigh_po`.
      - medium
@@ -63,8 +63,8 @@ First review (R1 to R12)
    * - R10
      - `vcm` carries signal through the reference gates.
      - high
-     - Two-stage buffers with Gm_b of 175 µS to 227 µS at 100 kHz and 0.71 pF of compensation at the high cap corner, one for each OTA reference. The lag ω·Cgt/(2·Gm_b) has a share of 3 mrad in the per-OTA budget and enters the loop model of the sizing.
-     - `make sizing`, reference table: worst lag 1.76 mrad (ss_cold, 2.67 µA, Cgt 0.98 pF). `tests/test_reference.py` (Gm_b of 99 µS and a lag just past the share fail). The `q_modes` row at ss_cold.
+     - Two-stage buffers, one for each OTA reference, with Gm_b of 131 µS (ss_cold) to 606 µS (ff_hot) at 100 kHz with each corner's passives and the full drift of the bars, and 0.71 pF of compensation at the high cap corner. The lag ω·Cgt/(2·Gm_b) has a share of 3 mrad in the per-OTA budget and enters the loop model of the sizing.
+     - `make sizing`, reference table: worst lag 2.34 mrad (ss_cold, 2.67 µA, Cgt 0.98 pF). `tests/test_reference.py` (Gm_b of 99 µS and a lag just past the share fail). The `q_modes` row at ss_cold.
    * - R11
      - The drain difference and the current terms were missing from the offset budget.
      - medium
@@ -90,7 +90,7 @@ Second review (cases 1 to 5)
    * - 1
      - Positive mode can oscillate with `in` open or lightly loaded.
      - holds on the schematic
-     - Rz in series with C, sized as in R13. The locked row `load_stability` kicks the block with `in` open, with 10 pF and with 100 pF at both `ibias` ends: at most 0.042 of the kick is left after 100 µs at every corner on the schematic (`make signoff-gyrator`). The row after extraction waits for the layout.
+     - Rz in series with C, sized as in R13. The locked row `load_stability` kicks the block with `in` open, with 10 pF and with 100 pF at both `ibias` ends: at most 0.039 of the kick is left after 100 µs at every corner on the schematic (`make signoff-gyrator`). The row after extraction waits for the layout.
    * - 2
      - Negative mode needs a servo on `c`, which has no pin.
      - not built yet
@@ -123,13 +123,13 @@ Review of the revision after the first cells (R13 to R16)
    * - R13
      - Rz sized from a run with ideal passives under-compensates at ff_hot.
      - high
-     - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag. Rz is the shortest bar whose first frequency of negative loss in positive mode lies at least 1.5 times above the resonance of L with the open pin (the OTA terminals only, no wiring), at every corner and tuning point. The factor covers the 30 % by which the model may miss that frequency. This gives a bar of 2.7 µm, 19.6 kΩ at tt, about the plan's 19 kΩ; the least margin is at ff_hot and 1 µA. A first sizing that counted 1.5 pF of wiring at `in` chose a 2.2 µm bar, and `load_stability` caught it: with `in` open at ff_hot and 1 µA the kick grew 11.6 times in 100 µs (`signoff run signoff/gyrator.toml` on that schematic).
-     - `make sizing` (Rz section, fails if the drawn bar is shorter than the sized one); `tests/test_loop.py` (the lag model against its first-order zero, the sizing picks the shortest bar that holds); `load_stability` and the `q` row at the highest `ibias` on the schematic.
+     - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag: the shortest bar whose first negative loss in positive mode lies 1.5 times above the resonance of L with the open pin at every corner and tuning point (1.9 µm). The model carries the reference lag at 100 kHz only and is a lower bound (finding C2). The drawn bar of 2.7 µm (19.6 kΩ at tt, about the plan's 19 kΩ) is set by runs of the schematic with every bar at its full drift, in which a 2.2 µm bar left −295 nS at ff 125 °C 1.62 V and 2.67 µA (run outside the repository). `cin`, four plates at `in`, keeps the open-pin resonance low (finding C1).
+     - `make sizing` (Rz section, which fails if the drawn bar is shorter than the model's, and the open-pin table, least 365 nS against 50 nS at ff 125 °C 1.62 V and 1 µA); `tests/test_loop.py`; `load_stability` (at most 0.039) and the `q` row at the highest `ibias` on the schematic.
    * - R14
      - ngspice applies only the constant part of the drift of `res_xhigh_po`.
      - medium
      - The claim did not reproduce here. With ngspice-45 a kit bar of 69.5 µm reads 512.4 kΩ at 27 °C, 125 °C and −40 °C, so the body, whose value depends on the voltage across it, gets no drift at all and only the heads drift. A plain resistor with the kit's whole coefficient reads 399.7 kΩ at 125 °C (−22 %), and one with the constant part only 450.9 kΩ. The `zin_tc` bench therefore restores the whole drift of RD, by a conductance across RD of (1/f − 1)/R, with f the kit's body factor and R a replica of RD bar for bar. The sizing carries the full coefficient.
-     - `make sizing` drift table from one ngspice run per temperature; `tests/test_passives.py`, which fails when the kit bar starts to follow a plain resistor with either coefficient; `tests/test_gyrator.py`, which evaluates the correction written in the deck against the sizing's figure at 125 °C, −40 °C and 27 °C. The locked `zin_tc` rows hold on the schematic at every corner (worst Q 6.66 and phase 81.46°, ff_hot).
+     - `make sizing` drift table from one ngspice run per temperature; `tests/test_passives.py`, which fails when the kit bar starts to follow a plain resistor with either coefficient; `tests/test_gyrator.py`, which evaluates the correction written in the deck against the sizing's figure at 125 °C, −40 °C and 27 °C. The locked `zin_tc` rows hold on the schematic at every corner (worst Q 6.57 and phase 81.34°, ff_hot).
    * - R15
      - The inductor carries little DC current and a small input swing.
      - medium
@@ -138,8 +138,50 @@ Review of the revision after the first cells (R13 to R16)
    * - R16
      - The C array cannot sit over the OTAs as they are routed.
      - medium
-     - The sizing's area estimate, from the gate areas times the footprint of the drawn `ota` (2.44), the plates and the bars, is 30 600 µm² before routing and 42 800 µm² with 40 % for it, against the stretch row of 30 000 µm².
+     - The sizing's area estimate, from the gate areas times the footprint of the drawn `ota` (2.44), the plates and the bars, is 31 300 µm² before routing and 43 800 µm² with 40 % for it, against the stretch row of 30 000 µm².
      - Open, part 4: the area of the laid-out gyrator.
+
+Review of the gyrator schematic (C1 to C5)
+------------------------------------------
+
+The gyrator schematic departed from the plan in four ways: a second reference buffer for OTA2, two-stage buffers on a fixed reference of their own, Rz sized in code, and a `zin_tc` correction of the whole drift of the resistor bodies. One reviewer who had no part in it checked it against the requirements and the plan, with about 140 one-thread ngspice runs of copies of the schematic, some with every res_xhigh_po body scaled by the kit's full coefficient. The reviewer ran no sign-off, no Monte Carlo of the offset rows and no negative-mode stability case. The review started on the schematic with a 2.2 µm Rz, which the sign-off had already failed in `load_stability`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - C1
+     - With `in` open the block oscillated at ff_hot and 1 µA (kick 11.6 times larger after 100 µs with the 2.2 µm Rz), and with the 2.7 µm Rz it still oscillated at ff 125 °C 1.62 V and 1 µA once every bar carried the kit's full drift (Re Yin −80 nS at the 1.06 MHz open-pin resonance, kick 3.16).
+     - high
+     - Four plates at `in` (1.25 pF) move the open-pin resonance down to 0.65 MHz at ff_hot and 1 µA, where the loss is positive. With every bar at its full drift the least loss at the open-pin resonance is then 365 nS (ff 125 °C 1.62 V, 1 µA) over the lock corners and four crossings.
+     - `make sizing`, open-pin table: a run of the schematic per lock corner, per crossing of supply or passives and per `ibias` end, with every bar replaced by a plain resistor of its full-drift value; fails below 50 nS. `load_stability` on the schematic at the lock corners. `tests/test_loop.py` for the resonance reading and the limit.
+   * - C2
+     - The Rz rule assumed 1.5 pF of wiring at `in` and a reference lag taken from Gm_b at 100 kHz. The buffer impedance rises to 24 kΩ at 1 MHz, so the model put the first negative loss at twice the frequency the schematic showed.
+     - high
+     - The wiring allowance is gone, and `cin` is counted as part of the block. The model's Rz (1.9 µm with `cin`) is kept as a lower bound only; the drawn 2.7 µm bar is set by the open-pin runs of C1.
+     - `make sizing`: the model's open-pin resonance against the schematic's at tt and 1 µA, within 20 % (651 kHz against 695 kHz), and the open-pin table.
+   * - C3
+     - The secant search of the `zin` bench found false roots with a 3.6 mV offset planted in OTA1's reference: `c` 491 mV from `vcm` with Q 21.9 printed, or a source driven to −172 V.
+     - medium
+     - The search brackets the root within 100 mV of `vcm` by 12 bisection steps before 4 secant steps, so it never leaves the region where the OTAs are linear. The deck prints `settled_mv`, `c` against `vcm2` in both modes.
+     - The own row `zin_settled` (within ±2 mV) at every corner. No run with a planted offset was made here; that case stays for the mode-change part, whose benches run with mismatch.
+   * - C4
+     - `vcm2` against `vcm` has σ of 7.8 mV over 15 seeds, and `c` follows `vcm2`. At ff 125 °C 1.62 V and 2.67 µA a 3σ shift of `c` takes the headroom of `fold_out` from 80 mV to about 56 mV.
+     - low
+     - None yet.
+     - Open, part 2b: the headroom table with `c` displaced by the buffer offset and the DC-range benches; `return_mv` is to be taken against `vcm2`.
+   * - C5
+     - The buffer reference follows the resistor drift. With the corner's passives and the full drift, Gm_b at ss_cold was 106 µS against 100 µS, and the block draws 54.4 µA at ff_hot and 2.67 µA.
+     - low
+     - The buffer pair is 4/2 µm in place of 2/4 µm (same area), which raises Gm_b at ss_cold to 131 µS. The reference measurement of the sizing now runs with each corner's passives and the full drift.
+     - `make sizing`, reference table; `tests/test_reference.py`. The current row on the schematic sees only the simulator's flat bodies.
+
+Cases that held in the reviewer's runs: the kit bar of 69.5 µm reads 512.4 kΩ at −40, 25, 27 and 125 °C and a plain resistor with the kit's whole coefficient 399.7 kΩ at 125 °C, so R14's claim that ngspice applies the constant part does not hold for ngspice-45 and the shared plan still states it; the buffer loops had 77° to 80° of phase margin at every corner and crossing; Q of the two modes agreed within 2 %; the RD current in the `vrd` buffer and the coupling of `vcm2` to `vcm` through the divider were negligible.
 
 Review of the replica bias
 --------------------------

@@ -3,7 +3,7 @@ Gyrator at schematic level
 
 The block is two `ota` cells and one capacitor. OTA1 senses `in` against `vcm` and charges C at `c`; OTA2 senses `c` against its own reference `vcm2` and returns its current to `in`. The terminal then sees Zin = ±s·C/(gm1·gm2), as in the thesis (Design and Implementation of Immittance Circuits Using Active Building Blocks, sections 4.1 and 4.3). Four nfet_01v8_lvt switches swap the inputs of OTA1, so `mode` changes the sign of L and nothing else. The `bias` cell sets gm1 and gm2 together from `ibias`.
 
-C sits behind the series resistor Rz, which cancels the lag of the two OTAs above 100 kHz. RD sets the loss as a ratio of passives and returns its current to `vrd`, which only its own buffer drives. Every figure below comes from `make signoff-gyrator` (the sign-off on the schematic at the five lock corners) or from `make sizing`, whose whole output is kept in `doc/sizing_report.txt`.
+C sits behind the series resistor Rz, which cancels the lag of the two OTAs above 100 kHz. RD sets the loss as a ratio of passives and returns its current to `vrd`, which only its own buffer drives. A small capacitor `cin` at `in` keeps the resonance of L with the open pin low enough that the loss there stays positive. Every figure below comes from `make signoff-gyrator` (the sign-off on the schematic at the five lock corners) or from `make sizing`, whose whole output is kept in `doc/sizing_report.txt`.
 
 Ports
 -----
@@ -44,6 +44,9 @@ Cells and passives
    * - RD
      - 8 bars of 0.35 × 69.5 µm from `c` to `vrd`
      - 4.10 MΩ
+   * - `cin`
+     - 4 plates of 12.35 × 12.35 µm from `in` to `vss`
+     - 1.25 pF
    * - divider
      - 16 over 9 bars of 0.35 × 9.8 µm
      - 0.36·VDD, about 1 µA
@@ -51,8 +54,8 @@ Cells and passives
      - pfet_01v8_lvt 2/4 µm diode over 5 bars of 69.5 µm
      - 0.45 µA
    * - `buffer_vcm` (twice)
-     - pmos-lvt pair 2/4 µm with an nmos mirror, nmos sink of 12 units of 1/4 µm against 6 pmos sources, two plates from the first-stage output to the output
-     - Gm_b 213 µS at 100 kHz
+     - pmos-lvt pair 4/2 µm with an nmos mirror, nmos sink of 12 units of 1/4 µm against 6 pmos sources of 2/4 µm, two plates from the first-stage output to the output
+     - Gm_b 299 µS at 100 kHz
    * - `buffer_vrd`
      - as `buffer_vcm` with 2 sources and 4 sink units
      -
@@ -62,14 +65,14 @@ Cells and passives
 
 The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA. With a second buffer for OTA2 the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
 
-Rz was sized in code, as described in the sizing report. A first sizing that counted 1.5 pF of wiring at `in` chose a bar of 2.2 µm, and the `load` bench showed the open pin oscillating at ff_hot and 1 µA (11.6 times the kick after 100 µs). Without wiring the open-pin resonance is 1.08 MHz there, and the drawn 2.7 µm bar puts the first negative loss 1.5 times above it with the full drift of the resistors.
+Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 365 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
 
 Benches
 -------
 
 The three decks are written by `benches/gyrator_decks.py` (`make decks`). Each block in a deck has its own VDD source and its own `ibias` supply, so `itotal_ua` is the VDD current plus the `ibias` current, each counted once.
 
-- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found by a secant search on the operating point, at most 8 steps and down to 10 pA into `in`, which needs no sign and only the block's pins. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes` and `itotal_ua`.
+- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is searched on the operating point so that no DC current flows into `in`: 12 bisection steps within 100 mV of `vcm`, then up to 4 secant steps down to 10 pA. The search needs no sign and only the block's pins. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm2` in both modes.
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Trapezoidal integration keeps numerical damping out.
 
@@ -88,54 +91,59 @@ Every locked row of the three benches holds at every corner on the schematic. Th
      - margin
    * - `tuning_range`
      - at least 4
-     - 6.17
+     - 6.10
      - sf
-     - 2.17
+     - 2.10
    * - `q`
      - at least 5
-     - 7.79
+     - 7.77
      - ff_hot
-     - 2.79
+     - 2.77
    * - `phase_positive`
      - 80° to 100°
-     - 82.69°
+     - 82.66°
      - ff_hot
-     - 2.69°
+     - 2.66°
    * - `phase_negative`
      - −100° to −80°
-     - −97.28°
+     - −97.27°
      - ff_hot
-     - 2.72°
+     - 2.73°
    * - `current`
      - at most 60 µA
-     - 51.46 µA
+     - 51.47 µA
      - ff_hot
-     - 8.54 µA
+     - 8.53 µA
    * - `q_tc`
      - at least 5
-     - 6.59
+     - 6.57
      - ff_hot
-     - 1.59
+     - 1.57
    * - `phase_positive_tc`
      - 80° to 100°
-     - 81.37°
+     - 81.34°
      - ff_hot
-     - 1.37°
+     - 1.34°
    * - `phase_negative_tc`
      - −100° to −80°
-     - −98.59°
+     - −98.58°
      - ff_hot
-     - 1.41°
+     - 1.42°
    * - `load_stability`
      - at most 0.5
-     - 0.040
+     - 0.039
      - fs
      - 0.46
    * - `q_modes` (own)
      - 0.9 to 1.1
-     - 1.021
+     - 1.055
      - ff_hot
-     - 0.079
+     - 0.045
+   * - `zin_settled` (own)
+     - ±2 mV
+     - 0.16 mV
+     - ss_cold
+     - 1.84 mV
 
 The rows with the drift restored hold the least margin, at ff_hot and the highest `ibias`, where the over-compensation by Rz costs the most Q.
 
@@ -147,7 +155,9 @@ The sizing computes Zin from the thesis's non-ideal admittance (equations 4.12 a
 Known weaknesses
 ----------------
 
-- The `load` bench sees the simulator's flat resistor body, so Rz does not drift in it. Only the sizing covers Rz at 125 °C with the full coefficient.
+- The `load` bench sees the simulator's flat resistor bodies, so Rz and RD do not drift in it. The open-pin runs of the sizing cover the full drift, in the frequency domain only.
 - The block draws 51.5 µA at ff_hot and the highest `ibias`, against the plan's 48 µA target; the two reference buffers take about 3.5 µA each at tt.
-- The area estimate of the sizing is 30 600 µm² before routing, above the stretch row of 30 000 µm².
-- Negative mode in `zin` is held by a search, not by a servo in time. The servo, the mode changes and the crossings come with the mode-change part.
+- The area estimate of the sizing is 31 300 µm² before routing, above the stretch row of 30 000 µm².
+- `q_modes` reaches 1.055 at ff_hot, because `cin` adds to L in positive mode and takes from it in negative mode.
+- The offset between `vcm` and `vcm2` (σ about 8 mV over 15 seeds in the review's runs) moves `c`; the headroom table is not yet run with `c` displaced by it.
+- Negative mode in `zin` is held by a search, not by a servo in time. The search was not run here with an offset planted in OTA1. The servo, the mode changes, the runs with mismatch and the crossings of the `zin` bench come with the mode-change part.

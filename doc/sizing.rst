@@ -13,7 +13,7 @@ Every figure in this note comes from one run of the sizing script, unless a sect
    PYTHONPATH=. .venv/bin/python -m blocks.gyrator.gmid.sweep
    make sizing
 
-The sizing run reads the values of the last `make signoff-gyrator`, so that command runs first.
+The sizing run reads the values of the last `make signoff-gyrator`, so that command runs first. The same run sizes the loop of the whole gyrator (Rz, the reference buffers, the model of Zin and its comparison with the `zin` bench); `doc/gyrator.rst` describes that part and `doc/sizing_report.txt` keeps the whole output.
 
 Output balance by construction
 ------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from blocks.gyrator import devices
-from blocks.gyrator.sizing import loop, loop_report
+from blocks.gyrator.sizing import kit, loop, loop_report, openpin, passives
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
 from blocks.gyrator.sizing.reference import Measurement, Reference
 
@@ -182,3 +182,40 @@ def test_footprint_refuses_a_report_without_area(tmp_path):
     path.write_text('{"figures": {}}')
     with pytest.raises(MeasurementError):
         loop_report.footprint(path)
+
+
+# OPEN PIN
+def test_open_pin_resonance_between_points():
+    rows = [(1e5, 1e-6, -2e-6), (2e5, 2e-6, -1e-6), (4e5, 4e-6, 1e-6)]
+    frequency, conductance = openpin.resonance(rows)
+    assert frequency == pytest.approx(math.sqrt(2e5 * 4e5))
+    assert conductance == pytest.approx(3e-6)
+    with pytest.raises(SizingError):
+        openpin.resonance([(1e5, 1e-6, -2e-6), (2e5, 1e-6, -1e-6)])
+
+
+def test_open_pin_limits():
+    just_under = openpin.OpenPin("tt", 1e-6, 1e6, 0.99 * openpin.CONDUCTANCE_MIN, {"vcm": 1.0})
+    just_over = dataclasses.replace(just_under, conductance=1.01 * openpin.CONDUCTANCE_MIN)
+    assert not just_under.passed and just_over.passed
+    peaked = dataclasses.replace(just_over, peaking={"vcm": 1.0, "vcm2": openpin.PEAKING_MAX * 1.01})
+    assert just_over.stable_buffers and not peaked.stable_buffers
+
+
+def test_drifted_netlist_replaces_every_bar(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "netlists" / "gyrator.spice").read_text()
+    drifted = passives.drifted_netlist(text, "low", 125.0)
+    assert "sky130_fd_pr__res_xhigh_po" not in drifted
+    rd = next(line for line in drifted.splitlines() if line.startswith("rrd_0 "))
+    assert float(rd.split()[3]) == pytest.approx(passives.bar_resistance(69.5, "low", 125.0, "full"), rel=1e-5)
+    assert float(rd.split()[3]) < passives.bar_resistance(69.5, "low", 125.0, "simulator")
+    with pytest.raises(SizingError):
+        passives.drifted_netlist("* nothing\n", "low", 125.0)
+
+
+def test_corner_header_loads_the_passive_levels():
+    lines = kit.corner_header("ff", 125.0, 1.62, "low", "low")
+    assert any(line.endswith("parameters_res_low.spice") for line in lines)
+    assert any(line.endswith("res_low__cap_low__lin.spice") for line in lines)
+    with pytest.raises(SizingError):
+        kit.corner_header("ff", 125.0, 1.62, "lowest", "low")

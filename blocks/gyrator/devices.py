@@ -166,7 +166,7 @@ C_PLATE = Plate(12.35, 12.35)  # about 0.31 pF
 # pmos sources, compensated by two plates from the first-stage output to the buffer output.
 BUFFER_PORTS = ("inp", "out", "vbr", "vdd", "vss")
 BUFFER_P = Unit("pfet_01v8_lvt", 2.0, 4.0)  # tail, sources and the reference diode, one reference current each
-BUFFER_PAIR = Unit("pfet_01v8_lvt", 2.0, 4.0)
+BUFFER_PAIR = Unit("pfet_01v8_lvt", 4.0, 2.0)  # weak inversion, for gm at the reference current
 BUFFER_N = Unit("nfet_01v8", 1.0, 4.0)  # mirror and sink, half the reference current each
 
 
@@ -229,7 +229,8 @@ GYRATOR_CHAINS = (
     Chain("reference_r", RD_BAR, 5, "vbr", "vss"),
 )
 
-GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"),)
+# cin lowers the resonance of L with the open pin to where the loss is still positive in every corner
+GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"), Bank("cin", C_PLATE, 4, "in", "vss"))
 
 
 def spice(groups, name, ports):

@@ -58,3 +58,35 @@ def lock_corners(path=LOCK):
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"{path}: unreadable corner {entry!r}") from error
     return tuple(corners)
+
+
+# HEADER WITH PASSIVE CORNERS
+RESCAP = {"nominal": "typical", "high": "high", "low": "low"}
+PARAMETER_LEVEL = {"nominal": "nom", "high": "high", "low": "low"}
+MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+
+def corner_header(process, temp, vdd, res="nominal", cap="nominal"):
+    """The kit's libraries for a process with its own res and cap levels, as the sign-off loads them."""
+    if res not in RESCAP or cap not in RESCAP:
+        raise SizingError(f"passive levels {res!r} and {cap!r} are not nominal, high or low")
+    root = kit_file("sky130.lib.spice").parent
+    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    lines = [
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=0 mismatch_factor=0",
+        f".include {root}/continuous/parameters_fet_{process}.spice",
+        f".include {root}/continuous/parameters_res_{PARAMETER_LEVEL[res]}.spice",
+        f".include {root}/continuous/parameters_cap_{PARAMETER_LEVEL[cap]}.spice",
+        *(f".include {root}/continuous/models_{name}.spice" for name in MODEL_FILES),
+        f".include {root}/corners/{process}.spice",
+        f".include {root}/corners/{process}/specialized_cells.spice",
+        f".include {root}/rescap/{rescap}.spice",
+        f".include {root}/rescap/{rescap}__lin.spice",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    for line in lines[1:-2]:
+        path = Path(line.split()[1])
+        if not path.is_file():
+            raise SizingError(f"{path}: kit file not found")
+    return lines

@@ -156,6 +156,7 @@ class Passives:
     c: float
     rd: float
     rz: float
+    cin: float = 0.0
 
 
 def chain(name):
@@ -173,7 +174,9 @@ def loop_passives(res, cap, temp, coefficient, rz_length=None):
     rz_chain = chain("rz")
     rd = passives.chain_resistance(rd_chain.unit.l, rd_chain.count, res, temp, coefficient)
     rz = passives.chain_resistance(rz_length or rz_chain.unit.l, rz_chain.count, res, temp, coefficient)
-    return Passives(c, rd, rz)
+    pin = bank("cin")
+    cin = pin.count * passives.plate_capacitance(pin.unit.w, pin.unit.l, cap)
+    return Passives(c, rd, rz, cin)
 
 
 # ADMITTANCE MODEL
@@ -195,7 +198,7 @@ def input_impedance(mode, ota1, ota2, parts, frequency, pin=PIN_CAPACITANCE, ref
         + ota1.admittance_at("out", frequency)
         + ota2.admittance_at("inn", frequency)
     )
-    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + s * pin
+    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + s * (pin + parts.cin)
     return 1 / (y_in - coupling * ota1.transfer_at(sense, frequency) * ota2.transfer_at("inn", frequency) / y_c)
 
 
@@ -249,10 +252,10 @@ def loss_quality(frequency, c, rd, rz, lag):
 
 
 # OPEN-PIN RESONANCE AND RZ
-def pin_capacitance(data, pin=PIN_CAPACITANCE, frequency=FREQUENCY):
-    """What in carries of its own in positive mode: OTA2's output, OTA1's sensing gate and the wiring."""
+def pin_capacitance(data, parts, pin=PIN_CAPACITANCE, frequency=FREQUENCY):
+    """What in carries of its own in positive mode: OTA2's output, OTA1's sensing gate, cin and the wiring."""
     admittance = data.admittance_at("out", frequency) + data.admittance_at("inp", frequency)
-    return admittance.imag / (2 * math.pi * frequency) + pin
+    return admittance.imag / (2 * math.pi * frequency) + parts.cin + pin
 
 
 def resonance(inductance, capacitance):
@@ -287,7 +290,7 @@ def stability(case, rz_length=None, coefficient="full"):
     parts = loop_passives(case.res, case.cap, case.temp, coefficient, rz_length)
     inductance = zin_point(case.corner, case.ibias, "positive", case.data, parts, case.reference_tau).inductance
     found = first_negative(case.data, parts, reference_tau=case.reference_tau)
-    return Stability(case, math.inf if found is None else found, resonance(inductance, pin_capacitance(case.data)))
+    return Stability(case, math.inf if found is None else found, resonance(inductance, pin_capacitance(case.data, parts)))
 
 
 def least_margin(cases, rz_length=None, coefficient="full"):
@@ -306,6 +309,20 @@ def size_rz(cases, lengths, margin=FIRST_NEGATIVE_MARGIN):
 
 
 # GYRATOR RUN FOR THE HAND COMPARISONS
+def positive_drive(ibias):
+    """The block in positive mode, in held only in ac through a coupling capacitor, ibias from a supply of its own."""
+    return [
+        "vdd vdd 0 {vdd}",
+        "vib ibsup 0 {vdd}",
+        f"iib ibsup ibias dc {ibias:g}",
+        "vmode mode 0 0",
+        "xdut in ibias mode vcm vdd 0 gyrator",
+        "vdrive drive 0 dc 0 ac 1",
+        "ccouple drive coupled 1u",
+        "vsense coupled in 0",
+    ]
+
+
 def gyrator_deck(corner, netlist, ibias, short_rz, sweep=(1e4, 1e8, 50)):
     """Positive mode behind a coupling capacitor: the first negative loss and the branch currents."""
     start, stop, per_decade = sweep
@@ -321,14 +338,7 @@ def gyrator_deck(corner, netlist, ibias, short_rz, sweep=(1e4, 1e8, 50)):
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
-        "vdd vdd 0 {vdd}",
-        "vib ibsup 0 {vdd}",
-        f"iib ibsup ibias dc {ibias:g}",
-        "vmode mode 0 0",
-        "xdut in ibias mode vcm vdd 0 gyrator",
-        "vdrive drive 0 dc 0 ac 1",
-        "ccouple drive coupled 1u",
-        "vsense coupled in 0",
+        *positive_drive(ibias),
     ]
     if short_rz:
         lines.append("vshort xdut.c xdut.cz 0")

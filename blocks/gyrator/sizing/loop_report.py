@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from blocks.gyrator import devices
-from blocks.gyrator.sizing import loop, passives, reference
+from blocks.gyrator.sizing import loop, openpin, passives, reference
 from blocks.gyrator.sizing.config import BUILD, FREQUENCY, ROOT
 from blocks.gyrator.sizing.currents import currents
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
@@ -22,6 +22,7 @@ L_TOLERANCE = 0.10
 Q_TOLERANCE = 0.20
 CURRENT_TOLERANCE = 0.05
 FIRST_NEGATIVE_TOLERANCE = 0.30
+RESONANCE_TOLERANCE = 0.20
 CURRENT_LIMIT = 60e-6
 AREA_STRETCH = 30000.0
 RZ_LENGTHS = tuple(round(0.5 + 0.1 * step, 2) for step in range(41))  # um, bar lengths tried
@@ -170,6 +171,31 @@ def loop_sections(args, corners):
         )
     passed = sized is not None and design >= sized
     outcomes.append(Outcome("loop Rz against its sized minimum", passed, f"design bar {design:g} um, shortest that holds {sized} um"))
+    lines.append(
+        "  the model is a lower bound: it carries the reference lag of 100 kHz only, so the drawn bar must also pass"
+        " the open-pin runs below"
+    )
+
+    # OPEN PIN ON THE SCHEMATIC
+    conditions = openpin.lock_conditions(corners, passives.passive_corners()) + openpin.CROSSINGS
+    pins = openpin.run(conditions, args.netlists, args.build, workers=args.workers)
+    lines += [
+        "",
+        "OPEN PIN, the schematic with every bar at its full drift: loss at the resonance of L with in open, and buffer gain peaking",
+        f"  {'condition':<14}{'ibias':>6}{'f_res':>8}{'Re Y':>9}{'vcm':>7}{'vcm2':>7}{'vrd':>7}",
+        f"  {'':<14}{'uA':>6}{'MHz':>8}{'nS':>9}",
+    ]
+    for pin in pins:
+        lines.append(
+            f"  {pin.condition:<14}{pin.ibias * 1e6:>6.3g}{pin.frequency / 1e6:>8.3f}{pin.conductance * 1e9:>9.0f}"
+            + "".join(f"{pin.peaking[name]:>7.3f}" for name, _ in openpin.BUFFERS)
+        )
+    worst_pin = min(pins, key=lambda pin: pin.conductance)
+    outcomes.append(Outcome("open pin loss at resonance", worst_pin.passed,
+                            f"{worst_pin.conductance * 1e9:.0f} nS at {worst_pin.condition} {worst_pin.ibias * 1e6:g} uA, least {openpin.CONDUCTANCE_MIN * 1e9:.0f} nS"))
+    peak = max(((pin, name, value) for pin in pins for name, value in pin.peaking.items()), key=lambda item: item[2])
+    outcomes.append(Outcome("buffer gain peaking", peak[2] <= openpin.PEAKING_MAX,
+                            f"{peak[2]:.3f} on {peak[1]} at {peak[0].condition} {peak[0].ibias * 1e6:g} uA, most {openpin.PEAKING_MAX:g}"))
 
     # MODEL TABLES
     worst_q = []
@@ -217,7 +243,10 @@ def loop_sections(args, corners):
     run = loop.run_gyrator(tt, netlist, case.ibias, short_rz=True, build=args.build)
     drawn = loop.run_gyrator(tt, netlist, case.ibias, short_rz=False, build=args.build)
     hand_current = loop.branch_sum(run, tt.vdd)
+    tt_low = next(item for item in cases if item.corner == "tt" and item.ibias == min(loop.IBIAS_POINTS))
+    simulated_pin = next(pin for pin in pins if pin.condition == "tt" and pin.ibias == min(loop.IBIAS_POINTS))
     comparisons = [
+        ("open-pin resonance at 1 uA", loop.stability(tt_low).open_resonance / 1e3, simulated_pin.frequency / 1e3, RESONANCE_TOLERANCE, "kHz"),
         ("L positive", positive.inductance * 1e3, middle["l_pos_mh"][0], L_TOLERANCE, "mH"),
         ("L negative", negative.inductance * 1e3, middle["l_neg_mh"][0], L_TOLERANCE, "mH"),
         ("Q positive", positive.q, middle["q"][0], Q_TOLERANCE, ""),

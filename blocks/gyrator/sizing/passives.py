@@ -325,3 +325,34 @@ def drift_check(rows, tolerance=DRIFT_TOLERANCE):
         apart = abs(row.plain_full / row.kit_bar - 1) > tolerance and abs(row.plain_constant / row.kit_bar - 1) > tolerance
         passed = passed and kit_agrees and plain_agrees and apart
     return rows, passed
+
+
+# NETLIST WITH THE FULL DRIFT
+def drifted_netlist(text, res, temp, kit=None):
+    """The netlist with every res_xhigh_po bar replaced by a plain resistor of its full-drift value.
+
+    Only for sizing runs: the kit bar keeps a flat body in ngspice, and this shows the block as the
+    kit's coefficients say it behaves. The bars' small capacitance to the substrate is left out.
+    """
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    out = []
+    replaced = 0
+    for line in lines:
+        fields = line.split()
+        if fields and f"{BAR}_0p35" in fields:
+            match = re.search(r"\bl\s*=\s*'?(" + NUMBER + ")'?", line)
+            if not match or fields.index(f"{BAR}_0p35") != 4:
+                raise SizingError(f"unreadable bar {line!r}")
+            value = bar_resistance(float(match.group(1)), res, temp, "full", kit)
+            out.append(f"r{fields[0][1:]} {fields[1]} {fields[2]} {value:.6g}")
+            replaced += 1
+        else:
+            out.append(line)
+    if not replaced:
+        raise SizingError("no res_xhigh_po bar in the netlist")
+    return "\n".join(out) + "\n"

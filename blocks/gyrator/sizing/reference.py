@@ -12,7 +12,7 @@ from blocks.gyrator.sizing.bench import cards, check_netlist, device_path
 from blocks.gyrator.sizing.config import BUILD, FREQUENCY, IBIAS, NETLISTS, PAIR_REPLICA, WORKERS
 from blocks.gyrator.sizing.currents import group
 from blocks.gyrator.sizing.errors import SizingError
-from blocks.gyrator.sizing.kit import lock_corners, models_path
+from blocks.gyrator.sizing.kit import corner_header, lock_corners, models_path
 from blocks.gyrator.sizing.verdict import greatest, least
 from jerboa.spice import NUMBER, NgspiceError, number, run_ngspice
 
@@ -48,18 +48,18 @@ def reference_devices(ota=devices.OTA, cell=OTA2):
     return [device_path(cell, entry, index) for index in range(entry.count)]
 
 
-def deck(corner, netlist=NETLIST, models=None, ibias=IBIAS, frequency=FREQUENCY):
+def deck(corner, netlist=NETLIST, models=None, ibias=IBIAS, frequency=FREQUENCY, header=None):
     """Gyrator at one corner, fed as in sign-off, with an ac current of 1 A into each reference node in turn.
 
-    Passive corners stay nominal: the .lib section of a process loads the typical res and cap parameters.
+    Without a header the passives stay nominal: the .lib section of a process loads the typical res and cap parameters.
     """
-    models = models_path() if models is None else models
+    if header is None:
+        models = models_path() if models is None else models
+        header = [f".lib {models} {corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines = [
         f"reference buffers at {corner.name}",
-        f".lib {models} {corner.process}",
+        *header,
         f".include {Path(netlist).resolve()}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
         "",
         "* SUPPLIES AND MODE",
         "vdd vdd 0 {vdd}",
@@ -316,8 +316,18 @@ def measure(corners, netlist=NETLIST, build=FOLDER, workers=WORKERS):
         raise SizingError("no corners to run")
     workers = max(1, min(workers, WORKERS, len(corners)))
 
+    levels = passives.passive_corners()
+    source = Path(netlist).read_text()
+
+    # the corner's passives with the kit's full drift on every bar, as the buffers see them in silicon
     def one(corner):
-        text = run_ngspice(deck(corner, netlist), Path(build) / corner.name)
+        folder = Path(build) / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        _, res, cap = levels[corner.name]
+        drifted = folder / "gyrator_drifted.spice"
+        drifted.write_text(passives.drifted_netlist(source, res, corner.temp))
+        header = corner_header(corner.process, corner.temp, corner.vdd, res, cap)
+        text = run_ngspice(deck(corner, drifted, header=header), folder)
         return parse_output(text, corner.name)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
