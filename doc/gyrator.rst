@@ -156,7 +156,7 @@ Known weaknesses
 ----------------
 
 - The `load` bench sees the simulator's flat resistor bodies, so Rz and RD do not drift in it. The open-pin runs of the sizing cover the full drift, in the frequency domain only.
-- The block draws 51.5 µA at ff_hot and the highest `ibias`, against the plan's 48 µA target; the two reference buffers take about 3.5 µA each at tt.
+- The block draws 51.5 µA at ff_hot and the highest `ibias`, against the plan's 48 µA target. At tt and 2.67 µA the sizing's sum of 45.35 µA (simulated 45.36 µA) splits into 24.37 µA for the two OTAs, 9.15 µA for `bias`, 6.34 µA for the two reference buffers, 1.36 µA for the `vrd` buffer, 0.45 µA for the buffer reference, 1.0 µA for the divider and 2.67 µA of `ibias`.
 - The area estimate of the sizing is 31 300 µm² before routing, above the stretch row of 30 000 µm².
 - `q_modes` reaches 1.055 at ff_hot, because `cin` adds to L in positive mode and takes from it in negative mode.
 - The offset between `vcm` and `vcm2` (σ about 8 mV over 15 seeds in the review's runs) moves `c`; the headroom table is not yet run with `c` displaced by it.

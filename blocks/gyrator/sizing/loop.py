@@ -406,17 +406,24 @@ def run_gyrator(corner, netlist, ibias, short_rz, build=BUILD):
 
 
 # BRANCH CURRENTS
-def branch_sum(run, vdd, res="nominal", temp=27.0):
-    """VDD current and ibias from the unit counts, with the unit currents of the operating point.
+def branch_currents(run, vdd, res="nominal", temp=27.0):
+    """VDD current and ibias by part, from the unit counts and the unit currents of the operating point.
 
     Every pmos at vdd is counted by its unit; the divider by its resistance. The ota and bias cells
     copy the pref unit, the buffers the reference diode.
     """
     unit_of = {devices.PU: run.units["pu"], devices.BUFFER_P: run.units["buffer"]}
     alone = {"feed_nf": run.units["feed_nf"], "diode_pc": run.units["diode_pc"]}
-    total = 0.0
-    tables = [(devices.OTA, 2), (devices.BIAS, 1), (devices.BUFFER_VCM, 2), (devices.BUFFER_VRD, 1), (devices.GYRATOR_DEVICES, 1)]
-    for groups, copies in tables:
+    tables = {
+        "two otas": (devices.OTA, 2),
+        "bias": (devices.BIAS, 1),
+        "reference buffers": (devices.BUFFER_VCM, 2),
+        "vrd buffer": (devices.BUFFER_VRD, 1),
+        "buffer reference": (devices.GYRATOR_DEVICES, 1),
+    }
+    parts = {}
+    for part, (groups, copies) in tables.items():
+        total = 0.0
         for entry in groups:
             if entry.s != "vdd" or entry.g == "mode":
                 continue
@@ -426,9 +433,16 @@ def branch_sum(run, vdd, res="nominal", temp=27.0):
                 total += copies * entry.count * unit_of[entry.unit]
             else:
                 raise SizingError(f"{entry.name}: no unit current for a pmos at vdd")
+        parts[part] = total
     top = chain("divider_top")
     bottom = chain("divider_bottom")
     divider = passives.chain_resistance(top.unit.l, top.count, res, temp, "simulator") + passives.chain_resistance(
         bottom.unit.l, bottom.count, res, temp, "simulator"
     )
-    return total + vdd / divider + run.bias_in
+    parts["divider"] = vdd / divider
+    parts["ibias"] = run.bias_in
+    return parts
+
+
+def branch_sum(run, vdd, res="nominal", temp=27.0):
+    return sum(branch_currents(run, vdd, res, temp).values())

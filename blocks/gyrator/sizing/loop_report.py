@@ -280,12 +280,20 @@ def loop_sections(args, corners):
     factor = footprint(args.signoff_report)
     area = area_estimate(factor)
     total_area = sum(area.values())
+    highest = loop.run_gyrator(tt, netlist, max(loop.IBIAS_POINTS), short_rz=False, build=args.build)
+    parts_at_highest = loop.branch_currents(highest, tt.vdd)
+    total_at_highest = sum(parts_at_highest.values())
     lines += ["", "BUDGETS"]
     lines.append(f"  current at tt, {case.ibias * 1e6:g} uA, from the unit counts: {hand_current * 1e6:.2f} uA against {CURRENT_LIMIT * 1e6:.0f} uA")
+    lines.append(
+        f"  current at tt, {max(loop.IBIAS_POINTS) * 1e6:g} uA: {total_at_highest * 1e6:.2f} uA ("
+        + ", ".join(f"{part} {value * 1e6:.2f}" for part, value in parts_at_highest.items())
+        + f"), the simulated VDD current plus ibias {(highest.supply + highest.bias_in) * 1e6:.2f} uA"
+    )
     lines.append(
         f"  area: MOS {area['mos']:.0f} um2 (ota footprint {factor:.2f} times the gate area), plates {area['plates']:.0f}, "
         f"bars {area['bars']:.0f}, {total_area:.0f} um2 before routing, {1.4 * total_area:.0f} um2 with 40 % for it, "
         f"against the stretch row of {AREA_STRETCH:.0f} um2"
     )
-    outcomes.append(Outcome("current budget at the middle ibias", hand_current <= CURRENT_LIMIT, f"{hand_current * 1e6:.2f} uA"))
+    outcomes.append(Outcome("current budget at the highest ibias", total_at_highest <= CURRENT_LIMIT, f"{total_at_highest * 1e6:.2f} uA at tt"))
     return lines, outcomes
