@@ -63,7 +63,7 @@ Cells and passives
      - nfet_01v8_lvt 4/0.15 µm; pfet_01v8 1/0.15 and nfet_01v8 0.5/0.15 µm
      -
 
-The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA. With a second buffer for OTA2 the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
+The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA, in a run of the schematic with OTA2 on `vcm` made outside the repository before `vcm2` was added. With a second buffer for OTA2 the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
 
 Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 365 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
 

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import os
 import re
 from pathlib import Path
 
@@ -38,8 +39,8 @@ def test_agrees_within_tolerance_and_sign():
 # ADMITTANCE MODEL
 def test_ideal_ota_gives_c_over_gm_squared_in_both_modes():
     data = ota()
-    positive = loop.ZinPoint("tt", 1e-6, "positive", loop.input_impedance("positive", data, data, PARTS, 1e5, pin=0.0))
-    negative = loop.ZinPoint("tt", 1e-6, "negative", loop.input_impedance("negative", data, data, PARTS, 1e5, pin=0.0))
+    positive = loop.ZinPoint("tt", 1e-6, "positive", loop.input_impedance("positive", data, data, PARTS, 1e5))
+    negative = loop.ZinPoint("tt", 1e-6, "negative", loop.input_impedance("negative", data, data, PARTS, 1e5))
     assert math.isclose(positive.inductance, PARTS.c / GM**2, rel_tol=1e-9)
     assert math.isclose(negative.inductance, PARTS.c / GM**2, rel_tol=1e-9)
     assert math.isclose(positive.z.real, loop.series_resistance(GM, GM, PARTS.rd), rel_tol=1e-9)
@@ -50,29 +51,22 @@ def test_ideal_ota_gives_c_over_gm_squared_in_both_modes():
 
 
 def test_swapped_ota1_sense_turns_the_inductor_negative():
-    z = loop.input_impedance("positive", ota(sign=-1), ota(), PARTS, 1e5, pin=0.0)
+    z = loop.input_impedance("positive", ota(sign=-1), ota(), PARTS, 1e5)
     assert loop.ZinPoint("tt", 1e-6, "positive", z).inductance < 0
-
-
-def test_loss_quality_by_hand():
-    omega = 2 * math.pi * 1e5
-    q = loop.loss_quality(1e5, 5e-12, 4e6, 10e3, 0.01)
-    assert math.isclose(1 / q, 1 / (omega * 5e-12 * 4e6) + omega * 5e-12 * 10e3 - 0.01)
-    assert loop.loss_quality(1e5, 5e-12, 4e6, 0.0, 1.0) == math.inf
 
 
 def test_lag_without_rz_turns_the_loss_negative_where_the_first_order_model_says():
     tau = 15e-9
     found = loop.first_negative(ota(tau=tau), PARTS)
     predicted = 1 / (2 * math.pi * math.sqrt(PARTS.rd * PARTS.c * 2 * tau))
-    assert found is not None and abs(found / predicted - 1) < 0.05
+    assert math.isfinite(found) and abs(found / predicted - 1) < 0.05
 
 
 def test_rz_moves_the_first_negative_loss_up():
     data = ota(tau=15e-9)
     bare = loop.first_negative(data, PARTS)
     compensated = loop.first_negative(data, dataclasses.replace(PARTS, rz=8e3))
-    assert compensated is None or compensated > 3 * bare
+    assert compensated > 3 * bare
 
 
 def test_model_reads_ota_data_between_sweep_points():
@@ -141,7 +135,7 @@ def test_loss_sweep_refuses_missing_and_garbled(tmp_path):
 
 # BRANCH CURRENTS
 def test_branch_sum_counts_units_and_bias_once():
-    run = loop.GyratorRun(0.0, 1.835e-6, 0.65, {"pu": 0.5e-6, "buffer": 0.4e-6, "feed_nf": 0.2e-6, "diode_pc": 0.1e-6}, 1e5)
+    run = loop.GyratorRun(0.0, 1.835e-6, {"pu": 0.5e-6, "buffer": 0.4e-6, "feed_nf": 0.2e-6, "diode_pc": 0.1e-6}, 1e5)
     doubled = dataclasses.replace(run, units={key: 2 * value for key, value in run.units.items()})
     base = loop.branch_sum(run, 1.8)
     pu_units = 2 * sum(entry.count for entry in devices.OTA if entry.s == "vdd") + sum(
@@ -159,6 +153,21 @@ def test_zin_log_reads_three_points():
     assert len(points) == 3
     assert len(points[1]["q"]) == 2 and points[1]["q"][0] > 5
     assert 20 < points[0]["l_pos_mh"][0] < 50
+
+
+def test_zin_log_refuses_a_log_older_than_the_netlist(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "zin_tt_log.txt").read_text())
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    netlist = netlists / "gyrator.spice"
+    netlist.write_text("* newer\n")
+    old = netlist.stat().st_mtime - 100
+    os.utime(log, (old, old))
+    with pytest.raises(MeasurementError):
+        loop_report.zin_log(log, netlists)
+    os.utime(netlist, (old - 100, old - 100))
+    assert len(loop_report.zin_log(log, netlists)) == 3
 
 
 def test_zin_log_refuses_missing_and_garbled(tmp_path):
@@ -198,8 +207,20 @@ def test_open_pin_limits():
     just_under = openpin.OpenPin("tt", 1e-6, 1e6, 0.99 * openpin.CONDUCTANCE_MIN, {"vcm": 1.0})
     just_over = dataclasses.replace(just_under, conductance=1.01 * openpin.CONDUCTANCE_MIN)
     assert not just_under.passed and just_over.passed
-    peaked = dataclasses.replace(just_over, peaking={"vcm": 1.0, "vcm2": openpin.PEAKING_MAX * 1.01})
-    assert just_over.stable_buffers and not peaked.stable_buffers
+
+
+def test_open_pin_worst_in_either_order():
+    low = openpin.OpenPin("ff_hot", 1e-6, 1e6, 300e-9, {"vcm": 1.0, "vcm2": 1.02})
+    high = openpin.OpenPin("tt", 1e-6, 1e6, 900e-9, {"vcm": 1.30, "vcm2": 1.0})
+    for order in ([low, high], [high, low]):
+        assert openpin.least_conductance(order) is low
+        pin, name, value = openpin.worst_peaking(order)
+        assert (pin, name, value) == (high, "vcm", 1.30)
+        assert value > openpin.PEAKING_MAX
+    with pytest.raises(SizingError):
+        openpin.least_conductance([])
+    with pytest.raises(SizingError):
+        openpin.worst_peaking([])
 
 
 def test_drifted_netlist_replaces_every_bar(tmp_path):

@@ -16,7 +16,6 @@ IBIAS_POINTS = (1.0e-6, 1.835e-6, 2.67e-6)  # lowest, middle and highest, as the
 SWEEP = (1e4, 3e7, 20)  # start, stop, points per decade
 DRIVES = ("inn", "inp", "out")
 FIRST_NEGATIVE_MARGIN = 1.5  # first negative loss over the resonance of L with the open pin; covers the 30 % the model may miss by
-PIN_CAPACITANCE = 0.0  # F, wiring at in; the schematic has none, and none is the lightest load
 
 
 # OTA SMALL-SIGNAL DATA
@@ -180,11 +179,11 @@ def loop_passives(res, cap, temp, coefficient, rz_length=None):
 
 
 # ADMITTANCE MODEL
-def input_impedance(mode, ota1, ota2, parts, frequency, pin=PIN_CAPACITANCE, reference_tau=0.0):
+def input_impedance(mode, ota1, ota2, parts, frequency, reference_tau=0.0):
     """Zin of the block from the thesis's non-ideal admittance, with the ota data in place of gm.
 
     c carries C behind Rz, RD, the output of OTA1 and the inn gate of OTA2. in carries the output of
-    OTA2, the gate OTA1 senses it with and the pin's own wiring. Each ota lags once more by the
+    OTA2, the gate OTA1 senses it with and cin; the schematic has no wiring. Each ota lags once more by the
     reference coupling, a pole at 1/reference_tau.
     """
     if mode not in ("positive", "negative"):
@@ -198,7 +197,7 @@ def input_impedance(mode, ota1, ota2, parts, frequency, pin=PIN_CAPACITANCE, ref
         + ota1.admittance_at("out", frequency)
         + ota2.admittance_at("inn", frequency)
     )
-    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + s * (pin + parts.cin)
+    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + s * parts.cin
     return 1 / (y_in - coupling * ota1.transfer_at(sense, frequency) * ota2.transfer_at("inn", frequency) / y_c)
 
 
@@ -228,10 +227,9 @@ def zin_point(corner, current, mode, data, parts, reference_tau=0.0):
 
 
 def first_negative(data, parts, mode="positive", reference_tau=0.0):
-    """Lowest frequency at which the real part of Zin falls below zero, or None within the data."""
+    """Lowest frequency at which the real part of Zin falls below zero; inf if the data hold none."""
     rows = [(frequency, input_impedance(mode, data, data, parts, frequency, reference_tau=reference_tau).real) for frequency in data.frequencies]
-    found = first_crossing(rows)
-    return None if math.isinf(found) else found
+    return first_crossing(rows)
 
 
 # HAND FIGURES
@@ -244,18 +242,11 @@ def series_resistance(gm1, gm2, rd):
     return 1 / (gm1 * gm2 * rd)
 
 
-def loss_quality(frequency, c, rd, rz, lag):
-    """Q of the first-order loss: 1/Q = 1/(ωC·RD) + ωC·Rz − lag, lag the sum of both ota lags in rad."""
-    omega = 2 * math.pi * frequency
-    inverse = 1 / (omega * c * rd) + omega * c * rz - lag
-    return math.inf if inverse <= 0 else 1 / inverse
-
-
 # OPEN-PIN RESONANCE AND RZ
-def pin_capacitance(data, parts, pin=PIN_CAPACITANCE, frequency=FREQUENCY):
-    """What in carries of its own in positive mode: OTA2's output, OTA1's sensing gate, cin and the wiring."""
+def pin_capacitance(data, parts, frequency=FREQUENCY):
+    """What in carries of its own in positive mode: OTA2's output, OTA1's sensing gate and cin."""
     admittance = data.admittance_at("out", frequency) + data.admittance_at("inp", frequency)
-    return admittance.imag / (2 * math.pi * frequency) + parts.cin + pin
+    return admittance.imag / (2 * math.pi * frequency) + parts.cin
 
 
 def resonance(inductance, capacitance):
@@ -290,7 +281,7 @@ def stability(case, rz_length=None, coefficient="full"):
     parts = loop_passives(case.res, case.cap, case.temp, coefficient, rz_length)
     inductance = zin_point(case.corner, case.ibias, "positive", case.data, parts, case.reference_tau).inductance
     found = first_negative(case.data, parts, reference_tau=case.reference_tau)
-    return Stability(case, math.inf if found is None else found, resonance(inductance, pin_capacitance(case.data, parts)))
+    return Stability(case, found, resonance(inductance, pin_capacitance(case.data, parts)))
 
 
 def least_margin(cases, rz_length=None, coefficient="full"):
@@ -347,8 +338,7 @@ def gyrator_deck(corner, netlist, ibias, short_rz, sweep=(1e4, 1e8, 50)):
     lines += [
         "let supply = -i(vdd)",
         "let bias_in = -i(vib)",
-        "let divider = v(xdut.vdiv)",
-        "echo \"@@ op $&supply $&bias_in $&divider " + " ".join(f"$&unit_{name}" for name in pmos) + "\"",
+        "echo \"@@ op $&supply $&bias_in " + " ".join(f"$&unit_{name}" for name in pmos) + "\"",
         f"ac dec {per_decade} {start:g} {stop:g}",
         "set wr_singlescale",
         "wrdata loss.txt real(v(in)/i(vsense))",
@@ -363,7 +353,6 @@ def gyrator_deck(corner, netlist, ibias, short_rz, sweep=(1e4, 1e8, 50)):
 class GyratorRun:
     supply: float
     bias_in: float
-    divider: float
     units: dict
     first_negative: float
 
@@ -391,12 +380,12 @@ def parse_gyrator(text, units, loss):
     for line in text.splitlines():
         fields = line.split()
         if line.startswith("@@ op "):
-            if len(fields) != 5 + len(units):
+            if len(fields) != 4 + len(units):
                 raise NgspiceError(f"unreadable line {line!r}")
             op = [number(field, "gyrator operating point") for field in fields[2:]]
     if op is None:
         raise NgspiceError("gyrator run: operating point missing")
-    return GyratorRun(op[0], op[1], op[2], dict(zip(units, op[3:])), first_crossing(read_loss(loss)))
+    return GyratorRun(op[0], op[1], dict(zip(units, op[2:])), first_crossing(read_loss(loss)))
 
 
 def run_gyrator(corner, netlist, ibias, short_rz, build=BUILD):

@@ -9,6 +9,7 @@ from blocks.gyrator.sizing import loop, openpin, passives, reference
 from blocks.gyrator.sizing.config import BUILD, FREQUENCY, ROOT
 from blocks.gyrator.sizing.currents import currents
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
+from blocks.gyrator.sizing.measured import check_fresh
 from blocks.gyrator.sizing.verdict import Outcome, least
 from jerboa.spice import NUMBER
 
@@ -40,11 +41,16 @@ def agrees(predicted, simulated, tolerance):
     return (predicted > 0) == (simulated > 0) and abs(predicted / simulated - 1) <= tolerance
 
 
-def zin_log(path=ZIN_LOG):
-    """Figures of the zin bench at tt, one dict per ibias point in the order printed."""
+def zin_log(path=ZIN_LOG, netlists=None):
+    """Figures of the zin bench at tt, one dict per ibias point in the order printed.
+
+    With netlists given, a log older than the gyrator netlist there is refused.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: not found, run make signoff-gyrator")
+    if netlists is not None:
+        check_fresh(path, netlists, cells=("gyrator",))
     points = []
     pattern = re.compile(rf"^(\w+) = ({NUMBER})$")
     for line in path.read_text().splitlines():
@@ -67,11 +73,13 @@ def zin_log(path=ZIN_LOG):
     return points
 
 
-def footprint(report=SIGNOFF_REPORT):
+def footprint(report=SIGNOFF_REPORT, netlists=None):
     """Drawn area of the ota over the gate area of its devices."""
     path = Path(report)
     if not path.is_file():
         raise MeasurementError(f"{path}: not found, run make signoff-gyrator")
+    if netlists is not None:
+        check_fresh(path, netlists, cells=("ota",))
     try:
         area = float(json.loads(path.read_text())["figures"]["ota.area_um2"])
     except (KeyError, TypeError, ValueError) as error:
@@ -190,10 +198,10 @@ def loop_sections(args, corners):
             f"  {pin.condition:<14}{pin.ibias * 1e6:>6.3g}{pin.frequency / 1e6:>8.3f}{pin.conductance * 1e9:>9.0f}"
             + "".join(f"{pin.peaking[name]:>7.3f}" for name, _ in openpin.BUFFERS)
         )
-    worst_pin = min(pins, key=lambda pin: pin.conductance)
+    worst_pin = openpin.least_conductance(pins)
     outcomes.append(Outcome("open pin loss at resonance", worst_pin.passed,
                             f"{worst_pin.conductance * 1e9:.0f} nS at {worst_pin.condition} {worst_pin.ibias * 1e6:g} uA, least {openpin.CONDUCTANCE_MIN * 1e9:.0f} nS"))
-    peak = max(((pin, name, value) for pin in pins for name, value in pin.peaking.items()), key=lambda item: item[2])
+    peak = openpin.worst_peaking(pins)
     outcomes.append(Outcome("buffer gain peaking", peak[2] <= openpin.PEAKING_MAX,
                             f"{peak[2]:.3f} on {peak[1]} at {peak[0].condition} {peak[0].ibias * 1e6:g} uA, most {openpin.PEAKING_MAX:g}"))
 
@@ -235,7 +243,7 @@ def loop_sections(args, corners):
 
     # HAND AGAINST SIMULATION AT TT, MIDDLE IBIAS
     tt = next(corner for corner in corners if corner.name == "tt")
-    points = zin_log(args.zin_log)
+    points = zin_log(args.zin_log, args.netlists)
     middle = points[MIDDLE]
     positive = loop.zin_point("tt", case.ibias, "positive", case.data, parts, case.reference_tau)
     negative = loop.zin_point("tt", case.ibias, "negative", case.data, parts, case.reference_tau)
@@ -252,7 +260,7 @@ def loop_sections(args, corners):
         ("Q positive", positive.q, middle["q"][0], Q_TOLERANCE, ""),
         ("Q negative", negative.q, middle["q"][1], Q_TOLERANCE, ""),
         ("itotal", hand_current * 1e6, middle["itotal_ua"][0], CURRENT_TOLERANCE, "uA"),
-        ("first negative loss without Rz", (shorted or math.inf) / 1e3, run.first_negative / 1e3, FIRST_NEGATIVE_TOLERANCE, "kHz"),
+        ("first negative loss without Rz", shorted / 1e3, run.first_negative / 1e3, FIRST_NEGATIVE_TOLERANCE, "kHz"),
     ]
     lines += ["", f"HAND AGAINST SIMULATION AT TT, {case.ibias * 1e6:g} UA (zin bench of the sign-off; own run with Rz shorted)"]
     for title, predicted, simulated, tolerance, unit in comparisons:
@@ -277,7 +285,7 @@ def loop_sections(args, corners):
     outcomes.append(Outcome("res_xhigh_po drift in the simulator", passed, "the kit bar keeps its body value, the sizing carries the full coefficient"))
 
     # BUDGETS
-    factor = footprint(args.signoff_report)
+    factor = footprint(args.signoff_report, args.netlists)
     area = area_estimate(factor)
     total_area = sum(area.values())
     highest = loop.run_gyrator(tt, netlist, max(loop.IBIAS_POINTS), short_rz=False, build=args.build)

@@ -84,9 +84,19 @@ class OpenPin:
     def passed(self):
         return self.conductance >= CONDUCTANCE_MIN
 
-    @property
-    def stable_buffers(self):
-        return all(value <= PEAKING_MAX for value in self.peaking.values())
+
+def least_conductance(pins):
+    if not pins:
+        raise SizingError("no open-pin results")
+    return min(pins, key=lambda pin: pin.conductance)
+
+
+def worst_peaking(pins):
+    """(result, buffer, gain) with the largest closed-loop gain of any buffer."""
+    found = [(pin, name, value) for pin in pins for name, value in pin.peaking.items()]
+    if not found:
+        raise SizingError("no buffer gains in the open-pin results")
+    return max(found, key=lambda item: item[2])
 
 
 def resonance(rows):

@@ -8,14 +8,13 @@ from typing import NamedTuple
 
 from blocks.gyrator.sizing.config import LOCK
 from blocks.gyrator.sizing.errors import SizingError
-from blocks.gyrator.sizing.kit import corner_entries, kit_file
+from blocks.gyrator.sizing.kit import corner_entries, corner_header, kit_file
 from jerboa.spice import NgspiceError, number, run_ngspice
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LEVELS = ("nominal", "high", "low")
 COEFFICIENTS = ("simulator", "full")
 PARAMETER_SUFFIX = {"nominal": "nom", "high": "high", "low": "low"}
-RESCAP_LEVEL = {"nominal": "typical", "high": "high", "low": "low"}
 BAR = "sky130_fd_pr__res_xhigh_po"
 PLATE = "sky130_fd_pr__cap_mim_m3_1"
 RS = "sw_sky130_fd_pr__res_xhigh_po_rs"
@@ -226,23 +225,9 @@ def bar_deck(l, corner_res, temp, kit=None):
     kit = checked(corner_res, kit)
     body, head = bar_parts(l, corner_res, kit)
     full_tc1 = kit.body_tc1 + kit.body_tc1_sheet * kit.sheet[corner_res]
-    rescap = f"rescap/res_{RESCAP_LEVEL[corner_res]}__cap_{RESCAP_LEVEL[corner_res]}"
-    includes = [
-        "continuous/parameters_fet_tt.spice",
-        f"continuous/parameters_res_{PARAMETER_SUFFIX[corner_res]}.spice",
-        "continuous/parameters_cap_nom.spice",
-        *(f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
-        "corners/tt.spice",
-        "corners/tt/specialized_cells.spice",
-        f"{rescap}.spice",
-        f"{rescap}__lin.spice",
-    ]
     lines = [
         f"* {BAR}_0p35 l={l} against plain resistors, res {corner_res}",
-        f".param corner_factor={CORNER_FACTOR}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 process_mc_factor=0 mismatch_factor=0",
-        *(f".include {kit_file(relative)}" for relative in includes),
-        f".temp {temp!r}",
+        *corner_header("tt", temp, 1.8, corner_res, corner_res),
         "",
         f"vkit kit 0 {BAR_VOLTAGE}",
         f"xbar kit 0 0 {BAR}_0p35 l={l!r}",
