@@ -1,4 +1,4 @@
-"""Writes the zin, zin_tc and load decks of the gyrator: python3 benches/gyrator_decks.py [folder]."""
+"""Writes the zin, zin_tc, load, modes and dcpoint decks of the gyrator: python3 benches/gyrator_decks.py [folder]."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ IBIAS = ("1u", "1.835u", "2.67u")  # lowest, middle and highest
 IBIAS_ENDS = ("1u", "2.67u")
 FREQUENCY = "100k"
 BRACKET = 0.1  # V either side of vcm
-BISECTION_STEPS = 12  # to 50 uV
+BISECTION_STEPS = 16  # to 3 uV
 SECANT_STEPS = 4
 SECANT_RESIDUAL = 1e-11  # A, about 1 uV at c
 LOADS = (("open", 0.0), ("c10p", 10e-12), ("c100p", 100e-12))
@@ -53,49 +53,68 @@ def total_current(side):
 
 
 # ZIN AND ZIN_TC
-def search(side):
-    """DC level of the stiff source at which no DC current flows into in.
+SEARCH_NAMES = ("low", "high", "middle", "i_low", "i_middle", "v0", "v1", "v2", "i0", "i1")
 
-    Bisection inside a bracket around vcm, then secant steps; the count of each is fixed. The
-    bisection keeps the search off the flat ends, where the ota's saturate and a secant step runs away.
+
+def search_names(sides):
+    return [f"let {name}_{side} = 0" for side in sides for name in SEARCH_NAMES]
+
+
+def search(sides):
+    """DC level of each stiff source at which no DC current flows into its in.
+
+    Bisection inside a bracket around vcm, then secant steps from the middle of the last bracket; the
+    count of each is fixed. The bisection keeps the search off the flat ends, where the ota's saturate.
+    A secant step that leaves the last bracket is refused, because the current of an op carries the
+    convergence error of c (tens of nA at ff_hot and the highest ibias) and a secant over a few
+    microvolts can then run far. The blocks are independent circuits, so one op serves every search.
     """
-    lines = [
-        "  op",
-        f"  let const.low = v(vcm_{side}) - {BRACKET:g}",
-        f"  let const.high = v(vcm_{side}) + {BRACKET:g}",
-        f"  alter vsrc_{side} dc = $&const.low",
-        "  op",
-        f"  let const.i_low = i(vsense_{side})",
-        f"  repeat {BISECTION_STEPS}",
-        "    let const.middle = (const.low + const.high)/2",
-        f"    alter vsrc_{side} dc = $&const.middle",
-        "    op",
-        f"    let const.i_middle = i(vsense_{side})",
-        "    if const.i_middle*const.i_low > 0",
-        "      let const.low = const.middle",
-        "      let const.i_low = const.i_middle",
-        "    else",
-        "      let const.high = const.middle",
-        "    end",
-        "  end",
-        "  let const.v0 = const.low",
-        "  let const.i0 = const.i_low",
-        "  let const.v1 = const.high",
-        f"  alter vsrc_{side} dc = $&const.v1",
-        "  op",
-        f"  let const.i1 = i(vsense_{side})",
-        "  let const.steps = 0",
-        f"  while (const.steps < {SECANT_STEPS}) and (abs(const.i1) > {SECANT_RESIDUAL:g}) and (const.i1 <> const.i0)",
-        "    let const.v2 = const.v1 - const.i1*(const.v1-const.v0)/(const.i1-const.i0)",
-        "    let const.v0 = const.v1",
-        "    let const.i0 = const.i1",
-        "    let const.v1 = const.v2",
-        f"    alter vsrc_{side} dc = $&const.v1",
-        "    op",
-        f"    let const.i1 = i(vsense_{side})",
-        "    let const.steps = const.steps + 1",
-        "  end",
-    ]
+    def each(template):
+        return [template.format(side=side) for side in sides]
+
+    lines = ["  op"]
+    lines += each(f"  let const.low_{{side}} = v(vcm_{{side}}) - {BRACKET:g}")
+    lines += each(f"  let const.high_{{side}} = v(vcm_{{side}}) + {BRACKET:g}")
+    lines += each("  alter vsrc_{side} dc = $&const.low_{side}")
+    lines += ["  op"]
+    lines += each("  let const.i_low_{side} = i(vsense_{side})")
+    lines += [f"  repeat {BISECTION_STEPS}"]
+    lines += each("    let const.middle_{side} = (const.low_{side} + const.high_{side})/2")
+    lines += each("    alter vsrc_{side} dc = $&const.middle_{side}")
+    lines += ["    op"]
+    for side in sides:
+        lines += [
+            f"    let const.i_middle_{side} = i(vsense_{side})",
+            f"    if const.i_middle_{side}*const.i_low_{side} > 0",
+            f"      let const.low_{side} = const.middle_{side}",
+            f"      let const.i_low_{side} = const.i_middle_{side}",
+            "    else",
+            f"      let const.high_{side} = const.middle_{side}",
+            "    end",
+        ]
+    lines += ["  end"]
+    lines += each("  let const.v0_{side} = const.low_{side}")
+    lines += each("  let const.i0_{side} = const.i_low_{side}")
+    lines += each("  let const.v1_{side} = (const.low_{side} + const.high_{side})/2")
+    lines += each("  alter vsrc_{side} dc = $&const.v1_{side}")
+    lines += ["  op"]
+    lines += each("  let const.i1_{side} = i(vsense_{side})")
+    lines += [f"  repeat {SECANT_STEPS}"]
+    for side in sides:
+        lines += [
+            f"    if (abs(const.i1_{side}) > {SECANT_RESIDUAL:g}) and (const.i1_{side} <> const.i0_{side})",
+            f"      let const.v2_{side} = const.v1_{side} - const.i1_{side}*(const.v1_{side}-const.v0_{side})/(const.i1_{side}-const.i0_{side})",
+            f"      if (const.v2_{side} > const.low_{side}) and (const.v2_{side} < const.high_{side})",
+            f"        let const.v0_{side} = const.v1_{side}",
+            f"        let const.i0_{side} = const.i1_{side}",
+            f"        let const.v1_{side} = const.v2_{side}",
+            f"        alter vsrc_{side} dc = $&const.v1_{side}",
+            "      end",
+            "    end",
+        ]
+    lines += ["    op"]
+    lines += each("    let const.i1_{side} = i(vsense_{side})")
+    lines += ["  end"]
     return lines
 
 
@@ -127,17 +146,7 @@ def zin_deck(corrected):
         ".control",
         "set num_threads=1",
         "setplot const",
-        "let low = 0",
-        "let high = 0",
-        "let middle = 0",
-        "let i_low = 0",
-        "let i_middle = 0",
-        "let v0 = 0",
-        "let v1 = 0",
-        "let v2 = 0",
-        "let i0 = 0",
-        "let i1 = 0",
-        "let steps = 0",
+        *search_names(("neg",)),
         "let l_pos_low = 0",
         "let l_neg_low = 0",
     ]
@@ -148,12 +157,12 @@ def zin_deck(corrected):
             f"alter iib_pos dc = {ibias}",
             f"alter iib_neg dc = {ibias}",
         ]
-        lines += search("neg")
+        lines += search(("neg",))
         lines += [
             "  let servo_na = i(vsense_neg)*1e9",
             "  echo \"servo_na = $&servo_na\"",
-            "  let settled_pos = (v(xpos.c)-v(xpos.vcm2))*1e3",
-            "  let settled_neg = (v(xneg.c)-v(xneg.vcm2))*1e3",
+            "  let settled_pos = (v(xpos.c)-v(vcm_pos))*1e3",
+            "  let settled_neg = (v(xneg.c)-v(vcm_neg))*1e3",
             "  echo \"settled_mv = $&settled_pos\"",
             "  echo \"settled_mv = $&settled_neg\"",
             f"  let itotal_pos = {total_current('pos')}",
@@ -252,7 +261,177 @@ def load_deck():
     return "load", "\n".join(lines)
 
 
-DECKS = (lambda: zin_deck(False), lambda: zin_deck(True), load_deck)
+# MODES
+# stability runs: name, mode, source resistance in units of Rs
+STABILITY = (("pos_half", "0", 0.5), ("neg_half", "{vdd}", 0.5), ("neg_double", "{vdd}", 2.0))
+PROBE_FREQUENCY = 100.0  # Hz, where Zin is Rs plus s L and c follows in without lag
+STEP_TARGET = 0.02  # V at c, expected from the step
+STEP_AT = 20e-6
+STEP_LENGTH = 150e-6  # more than five times C RD at every corner (26.7 us at ss_cold)
+SETTLE = 250e-6  # about five time constants of negative mode at Rs/2, 2 C RD
+SWITCH_OPEN = 5e-6  # the short across each source resistor opens here
+# servoed drive: + until NEGATIVE_AT, - until POSITIVE_AT, + until FREEZE_AT, then ac-coupled
+NEGATIVE_AT = 200e-6
+POSITIVE_AT = 900e-6
+FREEZE_AT = 1300e-6
+STOP = 1500e-6
+EDGE = 1e-6
+SERVO_SPEED = 16.0  # integrator gain Rs/(16 C RD) in negative mode, a double pole at -1/(4 C RD)
+POSITIVE_GAIN = 9.0  # times that in positive mode, a double pole at -3/(4 C RD)
+COUPLING = 1e-6
+MAX_STEP = 1e-6
+MODES_COLUMNS = [f"v(x{name}.c) v(vcm_{name})" for name, _, _ in STABILITY]
+
+
+def stability_rig(name, mode):
+    """A stiff source, a step source and a source resistor, shorted by a switch until SWITCH_OPEN.
+
+    The short makes the operating point unique when the resistor is 2 Rs in negative mode, where the
+    load line crosses the block's characteristic three times.
+    """
+    return block(name, mode, f"in_{name}") + [
+        f"vsrc_{name} src_{name} 0 dc 0 ac 1",
+        f"vstep_{name} src_{name} step_{name} dc 0 pulse(0 0 {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1)",
+        f"rsrc_{name} step_{name} source_{name} 1k",
+        f"sshort_{name} step_{name} source_{name} 0 opened switch_on_low",
+        f"vsense_{name} source_{name} in_{name} 0",
+        "",
+    ]
+
+
+def servo_rig():
+    """The drive of the datasheet: a stiff source behind Rs/2 whose level integrates the current into in.
+
+    The integrator's sign follows mode, and its gain is held at zero in the operating point, where the
+    loop would otherwise close through the integrator's leak with a gain of about 1e10 V/A. While the
+    servo runs, the coupling capacitor is kept at the source level through 100 ohm. At FREEZE_AT the integrator stops, the source is switched off and
+    in is switched to a coupling capacitor on the frozen level, as the zin bench drives it.
+    """
+    edges = f"0 0 {NEGATIVE_AT:g} 0 {NEGATIVE_AT + EDGE:g} {{vdd}} {POSITIVE_AT:g} {{vdd}} {POSITIVE_AT + EDGE:g} 0"
+    lines = block("servo", f"dc 0 pwl({edges})", "in_servo")
+    lines += [
+        "vgain_servo gain_servo 0 dc 0 pwl(0 0 1u 0)",
+        f"bservo_servo 0 level_servo i = -v(gain_servo)*({POSITIVE_GAIN:g}-{POSITIVE_GAIN + 1:g}*v(mode_servo)/v(vdd_servo))*i(vsense_servo)*(1-v(frozen))",
+        "cservo_servo level_servo 0 1",
+        "rservo_servo level_servo 0 10k",
+        "vsrc_servo src_servo level_servo dc 0",
+        "rsrc_servo src_servo source_servo 1k",
+        "sopen_servo source_servo sensed_servo 0 frozen switch_on_low",
+        "vsense_servo sensed_servo in_servo 0",
+        f"ccouple_servo coupled_servo src_servo {COUPLING:g}",
+        "rcharge_servo coupled_servo charged_servo 100",
+        "scharge_servo charged_servo src_servo 0 frozen switch_on_low",
+        "sclose_servo coupled_servo in_servo frozen 0 switch_on_high",
+        "",
+    ]
+    return lines
+
+
+def at(name, probe, time):
+    return f"meas tran {name} find {probe} at={time:g}"
+
+
+def modes_deck():
+    lines = header("gyrator mode changes: steps at Rs/2 and 2 Rs, and + to - to + on the servoed drive", "its own tables")
+    lines += [
+        "* switch_on_low takes its control the other way round: 0, then the control node",
+        ".model switch_on_high sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
+        ".model switch_on_low sw vt=-0.5 vh=0.1 ron=0.01 roff=1e12",
+        f"vopened opened 0 dc 0 pwl(0 0 {SWITCH_OPEN:g} 0 {SWITCH_OPEN + EDGE:g} 1)",
+        f"vfrozen frozen 0 dc 0 pwl(0 0 {FREEZE_AT:g} 0 {FREEZE_AT + EDGE:g} 1)",
+        "",
+    ]
+    names = [name for name, _, _ in STABILITY]
+    for name, mode, _ in STABILITY:
+        lines += stability_rig(name, mode)
+    lines += servo_rig()
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "setplot const",
+        *search_names(names),
+    ]
+    lines += [f"let rs_{name} = 0" for name in names]
+    lines += [f"let dv_{name} = 0" for name in names]
+    lines += ["let rs_servo = 0", "let tau_servo = 0"]
+    for ibias in IBIAS_ENDS:
+        # an op after a tran reads the pwl sources at the end of the tran, so the circuit is reset
+        lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\""]
+        lines += [f"alter iib_{name} dc = {ibias}" for name in names + ["servo"]]
+        lines += search(names)
+        lines += [f"  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
+        for name, _, factor in STABILITY:
+            lines += [
+                f"  let z_{name} = v(in_{name})/i(vsense_{name})",
+                f"  let const.rs_{name} = abs(real(z_{name}))",
+                f"  let r_{name} = {factor:g}*const.rs_{name}",
+                f"  let follow_{name} = abs(real(z_{name})/(real(z_{name})+r_{name}))",
+                f"  let const.dv_{name} = {STEP_TARGET:g}/(abs(v(x{name}.c)/v(src_{name}))*follow_{name})",
+                f"  alter rsrc_{name} = $&r_{name}",
+                f"  alter @vstep_{name}[pulse] = [ 0 $&const.dv_{name} {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1 ]",
+                f"  let rs_ohm = const.rs_{name}",
+                "  echo \"rs_ohm = $&rs_ohm\"",
+            ]
+        lines += [
+            "  let const.rs_servo = const.rs_neg_half",
+            "  let const.tau_servo = imag(z_neg_half)/(2*pi*%g*real(z_neg_half))" % PROBE_FREQUENCY,
+            "  let gain = const.rs_servo/(%g*const.tau_servo)" % SERVO_SPEED,
+            "  let r_servo = const.rs_servo/2",
+            f"  alter @vgain_servo[pwl] = [ 0 0 {EDGE:g} $&gain ]",
+            "  alter rsrc_servo = $&r_servo",
+            "  alter vsrc_servo dc = $&const.v1_pos_half",
+            "  let tau_us = const.tau_servo*1e6",
+            "  echo \"tau_us = $&tau_us\"",
+            f"  tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+            f"  wrdata modes_{ibias}.txt " + " ".join(MODES_COLUMNS),
+            "  " + at("level_positive", "v(src_servo)", NEGATIVE_AT - 5e-6),
+            "  " + at("level_negative", "v(src_servo)", POSITIVE_AT - 5e-6),
+            "  " + at("held_c", "v(xservo.c)", POSITIVE_AT - 5e-6),
+            "  " + at("held_vcm", "v(vcm_servo)", POSITIVE_AT - 5e-6),
+            "  " + at("end_c", "v(xservo.c)", STOP),
+            "  " + at("end_vcm", "v(vcm_servo)", STOP),
+            "  let servo_mv = (level_negative-level_positive)*1e3",
+            "  echo \"servo_mv = $&servo_mv\"",
+            "  let held_mv = (held_c-held_vcm)*1e3",
+            "  echo \"held_mv = $&held_mv\"",
+            "  let return_mv = (end_c-end_vcm)*1e3",
+            "  echo \"return_mv = $&return_mv\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "modes", "\n".join(lines)
+
+
+# DC POINT
+def dcpoint_deck():
+    """Where c and in settle in each mode, and the step of the source level from + to -: a run for mismatch."""
+    lines = header("gyrator dc point in both modes, for runs with mismatch", "its own tables")
+    lines += block("pos", "0", "in_pos")
+    lines += ["vdrive_pos drive_pos 0 dc 0", f"ccouple_pos drive_pos in_pos {COUPLING:g}", ""]
+    lines += block("neg", "{vdd}", "in_neg")
+    lines += ["vsrc_neg src_neg 0 dc 0", "vsense_neg src_neg in_neg 0", ""]
+    lines += [".control", "set num_threads=1", "setplot const", *search_names(("neg",))]
+    for ibias in IBIAS_ENDS:
+        lines += ["", f"* IBIAS {ibias}", f"alter iib_pos dc = {ibias}", f"alter iib_neg dc = {ibias}"]
+        lines += search(("neg",))
+        lines += [
+            "  let c_pos_mv = (v(xpos.c)-v(vcm_pos))*1e3",
+            "  let c_neg_mv = (v(xneg.c)-v(vcm_neg))*1e3",
+            "  let in_pos_mv = (v(in_pos)-v(vcm_pos))*1e3",
+            "  let correction_mv = (v(in_neg)-v(in_pos))*1e3",
+            "  let residual_na = i(vsense_neg)*1e9",
+            "  echo \"c_pos_mv = $&c_pos_mv\"",
+            "  echo \"c_neg_mv = $&c_neg_mv\"",
+            "  echo \"in_pos_mv = $&in_pos_mv\"",
+            "  echo \"correction_mv = $&correction_mv\"",
+            "  echo \"residual_na = $&residual_na\"",
+        ]
+    lines += [".endc", ".end", ""]
+    return "dcpoint", "\n".join(lines)
+
+
+DECKS = (lambda: zin_deck(False), lambda: zin_deck(True), load_deck, modes_deck, dcpoint_deck)
 
 
 def main(argv):

@@ -23,7 +23,7 @@ KIT_DEVICES = {
 # DECKS
 def test_committed_decks_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(BENCHES / "gyrator_decks.py"), str(tmp_path)], check=True)
-    for name in ("zin", "zin_tc", "load"):
+    for name in ("zin", "zin_tc", "load", "modes", "dcpoint"):
         assert (tmp_path / f"{name}.sp").read_text() == (BENCHES / f"{name}.sp").read_text(), f"rerun benches/gyrator_decks.py for {name}"
 
 
@@ -35,7 +35,8 @@ def test_zin_feeds_each_block_from_its_own_supplies():
         assert f"vmode_{side} mode_{side} 0 {mode}" in text
         assert f"(-i(vdd_{side})-i(vib_{side}))*1e6" in text
     assert "ccouple_pos drive_pos coupled_pos 1u" in text
-    assert re.search(r"while \(const\.steps < \d+\)", text), "the source search must be limited by a count"
+    assert re.search(r"repeat \d+\n    if \(abs\(const\.i1_neg\)", text), "the source search must be limited by a count"
+    assert "while" not in text
 
 
 def correction(temp, rsheet):
@@ -99,9 +100,10 @@ def test_gyrator_counts_follow_the_tables():
 def test_each_ota_reference_has_its_own_buffer():
     references = {instance.name: dict(instance.nets) for instance in devices.GYRATOR_CELLS}
     drivers = {nets["out"]: name for name, nets in references.items() if name.startswith("buffer")}
-    assert references["ota2"]["inp"] in drivers
-    assert references["ota2"]["inp"] != "vcm"
-    assert drivers[references["ota2"]["inp"]] != drivers["vcm"]
+    switched = {group.s for group in devices.GYRATOR_DEVICES if group.name.startswith("sw_")} - {"in"}
+    assert references["ota2"]["inp"] == "vcm", "c must settle on the pin it is measured against"
+    assert switched == {"vcm1"} and "vcm1" in drivers
+    assert drivers["vcm1"] != drivers["vcm"]
 
 
 def test_compensation_stays_under_a_picofarad_at_the_high_corner():

@@ -110,7 +110,7 @@ def test_size_rz_picks_the_shortest_bar_that_holds():
 
 def test_reference_taus_take_the_largest_in_either_order():
     def measurement(corner, gate, gm):
-        return Measurement(corner, 1e-6, gate, (Reference("vcm", "ota1", gm, 1.0), Reference("vcm2", "ota2", 2 * gm, 1.0)))
+        return Measurement(corner, 1e-6, gate, (Reference("vcm1", "ota1", gm, 1.0), Reference("vcm", "ota2", 2 * gm, 1.0)))
 
     small, large = measurement("tt", 1e-12, 200e-6), measurement("tt", 1e-12, 100e-6)
     for order in ((small, large), (large, small)):
@@ -210,8 +210,8 @@ def test_open_pin_limits():
 
 
 def test_open_pin_worst_in_either_order():
-    low = openpin.OpenPin("ff_hot", 1e-6, 1e6, 300e-9, {"vcm": 1.0, "vcm2": 1.02})
-    high = openpin.OpenPin("tt", 1e-6, 1e6, 900e-9, {"vcm": 1.30, "vcm2": 1.0})
+    low = openpin.OpenPin("ff_hot", 1e-6, 1e6, 300e-9, {"vcm": 1.0, "vcm1": 1.02})
+    high = openpin.OpenPin("tt", 1e-6, 1e6, 900e-9, {"vcm": 1.30, "vcm1": 1.0})
     for order in ([low, high], [high, low]):
         assert openpin.least_conductance(order) is low
         pin, name, value = openpin.worst_peaking(order)

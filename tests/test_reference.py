@@ -25,9 +25,9 @@ def device_lines(path, cgs="-4.0e-15", cgb="-26.0e-15", cgso="1.5e-16", cgbo="2.
 def log(ac=None, devices_text=None, point="@@ point 1e-06"):
     ac = {
         ("vcm", "vcm"): "3000 -4000",
-        ("vcm2", "vcm2"): "0 -2500",
+        ("vcm1", "vcm1"): "0 -2500",
         ("vrd", "vcm"): "0.3 0.4",
-        ("vrd", "vcm2"): "-1.2 0.5",
+        ("vrd", "vcm1"): "-1.2 0.5",
     } if ac is None else ac
     lines = ["Doing analysis at TEMP = 27.000000", point]
     lines += devices_text if devices_text is not None else device_lines(PATHS[0]) + device_lines(PATHS[1])
@@ -48,11 +48,11 @@ def test_parser_reads_a_small_log():
     (item,) = parsed(log())
     assert item.corner == "tt" and item.ibias == 1e-6
     assert item.gate_tail == pytest.approx(2 * (4.0e-15 + 26.0e-15 + 1.5e-16 + 2.0e-19))
-    vcm, vcm2 = item.reference("vcm"), item.reference("vcm2")
-    assert vcm.buffer_gm == pytest.approx(1 / 5000) and vcm.ota == "ota1"
-    assert vcm2.buffer_gm == pytest.approx(1 / 2500) and vcm2.ota == "ota2"
+    vcm, vcm1 = item.reference("vcm"), item.reference("vcm1")
+    assert vcm.buffer_gm == pytest.approx(1 / 5000) and vcm.ota == "ota2"
+    assert vcm1.buffer_gm == pytest.approx(1 / 2500) and vcm1.ota == "ota1"
     assert vcm.shared == pytest.approx(0.5)
-    assert vcm2.shared == pytest.approx(1.3)
+    assert vcm1.shared == pytest.approx(1.3)
 
 
 def test_parser_ignores_plain_ngspice_lines():
@@ -70,7 +70,7 @@ def test_parser_ignores_plain_ngspice_lines():
     ("[cgb] = -26.0e-15", "[cgb] = garbled"),
     ("@@ point 1e-06", "@@ point"),
     ("@@ point 1e-06", "@@ point 2.67e-06"),
-    ("@@ ac vrd vcm2 -1.2 0.5", "@@ something -1.2 0.5"),
+    ("@@ ac vrd vcm1 -1.2 0.5", "@@ something -1.2 0.5"),
 ])
 def test_a_garbled_line_raises(old, new):
     text = log()
@@ -79,7 +79,7 @@ def test_a_garbled_line_raises(old, new):
         parsed(text.replace(old, new, 1))
 
 
-@pytest.mark.parametrize("dropped", ["@@ ac vrd vcm ", "@@ ac vcm2 vcm2 ", "xpair_rep_1.msky130_fd_pr__pfet_01v8_lvt[", "[cgso]"])
+@pytest.mark.parametrize("dropped", ["@@ ac vrd vcm ", "@@ ac vcm1 vcm1 ", "xpair_rep_1.msky130_fd_pr__pfet_01v8_lvt[", "[cgso]"])
 def test_a_missing_line_raises(dropped):
     text = "".join(line for line in log().splitlines(keepends=True) if dropped not in line)
     with pytest.raises(NgspiceError):
@@ -121,15 +121,15 @@ def test_buffer_plates_just_past_the_limit_fail():
 
 def test_checks_carry_the_limits_through():
     (item,) = parsed(log())
-    weak = reference.Reference("vcm", "ota1", 99e-6, 0.0)
-    shared = reference.Reference("vcm2", "ota2", 1e-3, 0.0201 / 13e-6)
+    weak = reference.Reference("vcm", "ota2", 99e-6, 0.0)
+    shared = reference.Reference("vcm1", "ota1", 1e-3, 0.0201 / 13e-6)
     rows = reference.checks([reference.Measurement("tt", 1e-6, item.gate_tail, (weak, shared))])
     failed = {(row.check, row.where) for row in rows if not row.passed}
-    assert failed == {(reference.BUFFER_GM, "tt 1u vcm"), (reference.SHARED, "tt 1u vcm2")}
+    assert failed == {(reference.BUFFER_GM, "tt 1u vcm"), (reference.SHARED, "tt 1u vcm1")}
 
 
 def test_lag_figure():
-    buffer = reference.Reference("vcm", "ota1", 200e-6, 0.0)
+    buffer = reference.Reference("vcm", "ota2", 200e-6, 0.0)
     assert reference.reference_lag(1e-12, buffer, 100e3) == pytest.approx(2 * math.pi * 100e3 * 1e-12 / 400e-6)
 
 
@@ -169,7 +169,7 @@ def test_deck_feeds_the_block_as_signoff_does(tmp_path):
     for line in (
         ".lib /kit/sky130.lib.spice ss", ".temp -40", ".param vdd=1.62", "vdd vdd 0 {vdd}", "vib ibsup 0 {vdd}",
         "iib ibsup ibias dc 1e-06", "vmode mode 0 0", "xdut in ibias mode vcm vdd 0 gyrator", "ccouple drive in 1u",
-        "vac drive 0 dc 0 ac 0", "iinj_vcm 0 vcm dc 0 ac 0", "iinj_vcm2 0 xdut.vcm2 dc 0 ac 0",
+        "vac drive 0 dc 0 ac 0", "iinj_vcm 0 vcm dc 0 ac 0", "iinj_vcm1 0 xdut.vcm1 dc 0 ac 0",
         "iinj_vrd 0 xdut.vrd dc 0 ac 0", "set num_threads=1",
     ):
         assert line in lines

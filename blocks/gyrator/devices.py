@@ -198,23 +198,24 @@ def ota_instance(name, inp, inn, out):
 
 
 # OTA1 senses in through the switches and charges C at c; OTA2 senses c and returns its current to in.
-# OTA2's reference gate carries the large swing of c into its tail, so OTA2 gets a reference buffer
-# of its own (vcm2). On a shared vcm that swing reaches OTA1 through the inductive output impedance
-# of the buffer and adds loss in one mode and gain in the other.
+# OTA2's reference gate carries the large swing of c into its tail, so OTA1 senses in against a
+# reference buffer of its own (vcm1). On a shared vcm that swing reaches OTA1 through the inductive
+# output impedance of the buffer and adds loss in one mode and gain in the other. OTA2 keeps vcm, the
+# pin, so c settles on vcm within OTA2's offset alone and the offset between the buffers moves only in.
 GYRATOR_CELLS = (
     ota_instance("ota1", "a1p", "a1n", "c"),
-    ota_instance("ota2", "vcm2", "c", "in"),
+    ota_instance("ota2", "vcm", "c", "in"),
     Instance("bias", "bias", tuple((port, port) for port in BIAS_PORTS)),
     Instance("buffer_vcm", "buffer_vcm", (("inp", "vdiv"), ("out", "vcm"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
-    Instance("buffer_vcm2", "buffer_vcm", (("inp", "vdiv"), ("out", "vcm2"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
+    Instance("buffer_vcm1", "buffer_vcm", (("inp", "vdiv"), ("out", "vcm1"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
     Instance("buffer_vrd", "buffer_vrd", (("inp", "vcm"), ("out", "vrd"), ("vbr", "vbr"), ("vdd", "vdd"), ("vss", "vss"))),
 )
 
 # mode 0 closes the pos switches (+L), mode 1 the neg switches (-L)
 GYRATOR_DEVICES = (
     Group("sw_pos_p", SWITCH, 1, "a1p", "modeb", "in", "vss"),
-    Group("sw_pos_n", SWITCH, 1, "a1n", "modeb", "vcm", "vss"),
-    Group("sw_neg_p", SWITCH, 1, "a1p", "mode", "vcm", "vss"),
+    Group("sw_pos_n", SWITCH, 1, "a1n", "modeb", "vcm1", "vss"),
+    Group("sw_neg_p", SWITCH, 1, "a1p", "mode", "vcm1", "vss"),
     Group("sw_neg_n", SWITCH, 1, "a1n", "mode", "in", "vss"),
     Group("inv_p", Unit("pfet_01v8", 1.0, 0.15), 1, "modeb", "mode", "vdd", "vdd"),
     Group("inv_n", Unit("nfet_01v8", 0.5, 0.15), 1, "modeb", "mode", "vss", "vss"),

@@ -14,6 +14,8 @@ from blocks.gyrator.sizing.verdict import Outcome, least
 from jerboa.spice import NUMBER
 
 ZIN_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "zin" / "tt" / "run.log"
+MODES_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "modes" / "tt" / "run.log"
+IBIAS_ENDS = (1e-6, 2.67e-6)
 SIGNOFF_REPORT = ROOT / "build" / "signoff" / "gyrator" / "report.json"
 GYRATOR_NETLIST = "gyrator.spice"
 
@@ -41,10 +43,11 @@ def agrees(predicted, simulated, tolerance):
     return (predicted > 0) == (simulated > 0) and abs(predicted / simulated - 1) <= tolerance
 
 
-def zin_log(path=ZIN_LOG, netlists=None):
-    """Figures of the zin bench at tt, one dict per ibias point in the order printed.
+def bench_points(path, start, wanted, count, netlists=None):
+    """Figures of a sign-off bench log, one dict per point, a point beginning where start is printed.
 
-    With netlists given, a log older than the gyrator netlist there is refused.
+    wanted gives how many times each name must be printed in a point. With netlists given, a log older
+    than the gyrator netlist there is refused.
     """
     path = Path(path)
     if not path.is_file():
@@ -58,19 +61,30 @@ def zin_log(path=ZIN_LOG, netlists=None):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
-        if name == "servo_na":
+        if name == start:
             points.append({})
         if not points:
             raise MeasurementError(f"{path}: {name} before the first point")
         points[-1].setdefault(name, []).append(value)
-    if len(points) != len(loop.IBIAS_POINTS):
-        raise MeasurementError(f"{path}: {len(points)} ibias points, expected {len(loop.IBIAS_POINTS)}")
-    wanted = {"itotal_ua": 2, "q": 2, "l_pos_mh": 1, "l_neg_mh": 1}
+    if len(points) != count:
+        raise MeasurementError(f"{path}: {len(points)} points, expected {count}")
     for point in points:
-        for name, count in wanted.items():
-            if len(point.get(name, ())) != count:
-                raise MeasurementError(f"{path}: {name} printed {len(point.get(name, ()))} times in a point, expected {count}")
+        for name, times in wanted.items():
+            if len(point.get(name, ())) != times:
+                raise MeasurementError(f"{path}: {name} printed {len(point.get(name, ()))} times in a point, expected {times}")
     return points
+
+
+def zin_log(path=ZIN_LOG, netlists=None):
+    """Figures of the zin bench at tt, one dict per ibias point in the order printed."""
+    wanted = {"itotal_ua": 2, "q": 2, "l_pos_mh": 1, "l_neg_mh": 1}
+    return bench_points(path, "servo_na", wanted, len(loop.IBIAS_POINTS), netlists)
+
+
+def modes_log(path=MODES_LOG, netlists=None):
+    """Figures of the modes bench at tt, one dict per ibias end."""
+    wanted = {"rs_ohm": 3, "tau_us": 1, "servo_mv": 1, "return_mv": 1}
+    return bench_points(path, "ibias_ua", wanted, len(IBIAS_ENDS), netlists)
 
 
 def footprint(report=SIGNOFF_REPORT, netlists=None):
@@ -190,7 +204,7 @@ def loop_sections(args, corners):
     lines += [
         "",
         "OPEN PIN, the schematic with every bar at its full drift: loss at the resonance of L with in open, and buffer gain peaking",
-        f"  {'condition':<14}{'ibias':>6}{'f_res':>8}{'Re Y':>9}{'vcm':>7}{'vcm2':>7}{'vrd':>7}",
+        f"  {'condition':<14}{'ibias':>6}{'f_res':>8}{'Re Y':>9}{'vcm':>7}{'vcm1':>7}{'vrd':>7}",
         f"  {'':<14}{'uA':>6}{'MHz':>8}{'nS':>9}",
     ]
     for pin in pins:

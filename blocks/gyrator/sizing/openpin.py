@@ -13,7 +13,7 @@ from jerboa.spice import NgspiceError, run_ngspice
 SWEEP = (1e5, 3e7, 40)  # start, stop, points per decade
 CONDUCTANCE_MIN = 50e-9  # S, loss left at the open-pin resonance
 PEAKING_MAX = 1.25  # closed-loop gain of a buffer, about 50 degrees of phase margin
-BUFFERS = (("vcm", "v(vcm)/v(xdut.vdiv)"), ("vcm2", "v(xdut.vcm2)/v(xdut.vdiv)"), ("vrd", "v(xdut.vrd)/v(vcm)"))
+BUFFERS = (("vcm", "v(vcm)/v(xdut.vdiv)"), ("vcm1", "v(xdut.vcm1)/v(xdut.vdiv)"), ("vrd", "v(xdut.vrd)/v(vcm)"))
 
 
 @dataclass(frozen=True)

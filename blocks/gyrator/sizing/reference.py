@@ -28,9 +28,9 @@ FOLDER = BUILD / "reference"
 DEFAULT_GM = {1.0e-6: 13e-6, 2.67e-6: 33e-6}
 
 # NODES SEEN FROM THE TOP
-INJECTIONS = {"vcm": "vcm", "vcm2": "xdut.vcm2", "vrd": "xdut.vrd"}
-REFERENCES = {"vcm": "ota1", "vcm2": "ota2"}
-READINGS = (("vcm", "vcm"), ("vcm2", "vcm2"), ("vrd", "vcm"), ("vrd", "vcm2"))
+INJECTIONS = {"vcm": "vcm", "vcm1": "xdut.vcm1", "vrd": "xdut.vrd"}
+REFERENCES = {"vcm1": "ota1", "vcm": "ota2"}
+READINGS = (("vcm", "vcm"), ("vcm1", "vcm1"), ("vrd", "vcm"), ("vrd", "vcm1"))
 GATE_TAIL = ("cgs", "cgb", "cgso", "cgbo")
 OTA2 = "xdut.xota2"
 
@@ -342,18 +342,18 @@ def reference_checks(corners, gm=None, netlist=NETLIST, build=FOLDER):
 def table(measurements, rows, gm=None):
     lines = [
         f"REFERENCE BUFFERS AT {FREQUENCY / 1e3:g} kHz",
-        f"  {'corner':<8} {'ibias':>6} {'Gm_b vcm':>9} {'Gm_b vcm2':>9} {'gmZ vcm':>9} {'gmZ vcm2':>9}"
+        f"  {'corner':<8} {'ibias':>6} {'Gm_b vcm1':>9} {'Gm_b vcm':>9} {'gmZ vcm1':>9} {'gmZ vcm':>9}"
         f" {'Cgt':>7} {'phi ota1':>8} {'phi ota2':>8}",
         f"  {'':<8} {'uA':>6} {'uS':>9} {'uS':>9} {'':>9} {'':>9} {'pF':>7} {'mrad':>8} {'mrad':>8}",
     ]
     for item in measurements:
         transconductance = gm_of(gm, item.corner, item.ibias)
-        vcm, vcm2 = item.reference("vcm"), item.reference("vcm2")
+        first, second = (item.reference(name) for name in REFERENCES)
         lines.append(
-            f"  {item.corner:<8} {item.ibias * 1e6:>6.2f} {vcm.buffer_gm * 1e6:>9.1f} {vcm2.buffer_gm * 1e6:>9.1f}"
-            f" {shared_product(transconductance, vcm):>9.2e} {shared_product(transconductance, vcm2):>9.2e}"
-            f" {item.gate_tail * 1e12:>7.3f} {reference_lag(item.gate_tail, vcm) * 1e3:>8.3f}"
-            f" {reference_lag(item.gate_tail, vcm2) * 1e3:>8.3f}"
+            f"  {item.corner:<8} {item.ibias * 1e6:>6.2f} {first.buffer_gm * 1e6:>9.1f} {second.buffer_gm * 1e6:>9.1f}"
+            f" {shared_product(transconductance, first):>9.2e} {shared_product(transconductance, second):>9.2e}"
+            f" {item.gate_tail * 1e12:>7.3f} {reference_lag(item.gate_tail, first) * 1e3:>8.3f}"
+            f" {reference_lag(item.gate_tail, second) * 1e3:>8.3f}"
         )
     source = "simulated" if gm is not None else ", ".join(f"{value * 1e6:g} uS at {key * 1e6:g} uA" for key, value in DEFAULT_GM.items())
     lines += ["", f"  gm1: {source}", "", "WORST CASE"]

@@ -1,0 +1,129 @@
+"""Reads the step runs of the modes bench and prints stable: python3 benches/modes_post.py (in $SIGNOFF_DIR)."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import gyrator_decks as decks  # noqa: E402
+
+RETURN_MAX = 10e-3  # V, c against its operating point after the step
+NEAR_VCM = 50e-3  # V, an operating point further from vcm is a latched block
+BEFORE = 1e-6  # the operating point is read this long before the step
+
+
+class TraceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Step:
+    name: str
+    operating: float  # c before the step
+    offset: float  # c against vcm there
+    excursion: float  # c against its operating point when the step ends
+    left: float  # c against its operating point after the settling time
+
+    @property
+    def returned(self):
+        return abs(self.offset) <= NEAR_VCM and abs(self.left) <= RETURN_MAX
+
+
+# TRACES
+def read_traces(path):
+    """Columns of a wrdata file with one scale and its vector names, as float lists by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise TraceError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise TraceError(f"{path}: fewer than two samples")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise TraceError(f"{path}:{number}: {len(fields)} fields for {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise TraceError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise TraceError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise TraceError(f"{path}: the scale does not rise")
+    return columns
+
+
+def sample(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise TraceError(f"t = {at:g} s lies outside the trace ({time[0]:g} to {time[-1]:g} s)")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            share = (at - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise TraceError(f"t = {at:g} s not found")
+
+
+def column(columns, name):
+    if name not in columns:
+        raise TraceError(f"no column {name}")
+    return columns[name]
+
+
+# VERDICT
+def step(columns, name):
+    time = next(iter(columns.values()))
+    c = column(columns, f"v(x{name}.c)")
+    vcm = column(columns, f"v(vcm_{name})")
+    before = decks.STEP_AT - BEFORE
+    ended = decks.STEP_AT + decks.STEP_LENGTH
+    operating = sample(time, c, before)
+    return Step(
+        name=name,
+        operating=operating,
+        offset=operating - sample(time, vcm, before),
+        excursion=sample(time, c, ended) - operating,
+        left=sample(time, c, ended + decks.SETTLE) - operating,
+    )
+
+
+def stable(steps):
+    """1 when both modes return at Rs/2 and negative mode at 2 Rs does not."""
+    by_name = {item.name: item for item in steps}
+    missing = {"pos_half", "neg_half", "neg_double"} - set(by_name)
+    if missing:
+        raise TraceError(f"no step run for {', '.join(sorted(missing))}")
+    held = by_name["pos_half"].returned and by_name["neg_half"].returned
+    return int(held and not by_name["neg_double"].returned)
+
+
+def figures(path):
+    columns = read_traces(path)
+    steps = [step(columns, name) for name, _, _ in decks.STABILITY]
+    lines = [f"stable = {stable(steps)}"]
+    for item in steps:
+        lines.append(f"step_{item.name}_mv = {item.excursion * 1e3:.4g}")
+        lines.append(f"left_{item.name}_mv = {item.left * 1e3:.4g}")
+        lines.append(f"offset_{item.name}_mv = {item.offset * 1e3:.4g}")
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        for ibias in decks.IBIAS_ENDS:
+            print("\n".join(figures(folder / f"modes_{ibias}.txt")))
+    except TraceError as error:
+        print(f"modes_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
