@@ -160,4 +160,4 @@ Known weaknesses
 - The area estimate of the sizing is 31 300 µm² before routing, above the stretch row of 30 000 µm².
 - `q_modes` reaches 1.055 at ff_hot, because `cin` adds to L in positive mode and takes from it in negative mode.
 - The offset between `vcm` and `vcm2` (σ about 8 mV over 15 seeds in the review's runs) moves `c`; the headroom table is not yet run with `c` displaced by it.
-- Negative mode in `zin` is held by a search, not by a servo in time. The search was not run here with an offset planted in OTA1. The servo, the mode changes, the runs with mismatch and the crossings of the `zin` bench come with the mode-change part.
+- Negative mode in `zin` is held by a search, not by a servo in time. The search was not run here with an offset planted in OTA1. The servo, the mode changes and the runs with mismatch come with the mode-change part. The `zin` bench at the crossings of the lock corners, and once with a transistor source on `ibias`, is described in the note Crossings of the lock corners.
