@@ -1,7 +1,7 @@
 Crossings of the lock corners
 =============================
 
-The gyrator schematic is signed off at the five lock corners. Two of them move everything at once: ss_cold is ss at 1.62 V and −40 °C with high passives, and ff_hot is ff at 1.98 V and 125 °C with low passives. A block can hold at both and still miss a row where only one of supply, temperature or passives is moved back. The crossings below move one of them, and we ran the `zin` bench once at each, on the schematic, outside CI. One more run is ss_cold with `ibias` delivered by a cascoded PMOS source of kit devices instead of the ideal current source. ss_cold has the lowest supply and the highest pin voltage, so it leaves the least room for a real source.
+The gyrator schematic is signed off at the five lock corners. Two of them move everything at once: ss_cold is ss at 1.62 V and −40 °C with high passives, and ff_hot is ff at 1.98 V and 125 °C with low passives. A block can hold at both and still miss a row where only one of supply, temperature or passives is moved back. The crossings below move one of them, and we ran the `zin` bench once at each, on the schematic, outside CI. One more run is ss_cold with `ibias` delivered by a cascoded PMOS source of kit devices instead of the ideal current source. Of the lock corners, ss_cold leaves the least room between the supply and the pin (sizing report, `ibias` pin in the headroom table), and a real source needs part of it.
 
 Crossings
 ---------
