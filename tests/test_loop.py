@@ -184,6 +184,32 @@ def test_zin_log_refuses_missing_and_garbled(tmp_path):
         loop_report.zin_log(garbled)
 
 
+def test_modes_log_reads_both_ends():
+    low, high = loop_report.modes_log(CASES / "modes_tt_log.txt")
+    assert low["rs_ohm"][0] == pytest.approx(1485.8) and high["rs_ohm"][0] == pytest.approx(241.955)
+    assert low["tau_us"] == [pytest.approx(22.218)]
+
+
+def test_modes_log_refuses_missing_short_and_garbled(tmp_path):
+    with pytest.raises(MeasurementError):
+        loop_report.modes_log(tmp_path / "absent.log")
+    lines = (CASES / "modes_tt_log.txt").read_text().splitlines()
+    short = tmp_path / "short.log"
+    short.write_text("\n".join(line for line in lines if not line.startswith("return_mv = 0.0907")))
+    with pytest.raises(MeasurementError, match="return_mv printed 0 times"):
+        loop_report.modes_log(short)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text("\n".join(line.replace("tau_us = 21", "tau_us = x21") for line in lines))
+    with pytest.raises(MeasurementError, match="tau_us"):
+        loop_report.modes_log(garbled)
+
+
+def test_rs_comparison_catches_a_factor_of_two():
+    assert loop_report.agrees(1444.0, 1485.8, loop_report.RS_TOLERANCE)
+    assert not loop_report.agrees(2 * 1444.0, 1485.8, loop_report.RS_TOLERANCE)
+    assert not loop_report.agrees(1444.0 / 2, 1485.8, loop_report.RS_TOLERANCE)
+
+
 def test_footprint_refuses_a_report_without_area(tmp_path):
     with pytest.raises(MeasurementError):
         loop_report.footprint(tmp_path / "absent.json")

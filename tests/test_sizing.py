@@ -393,7 +393,7 @@ def test_exit_code_ignores_only_listed_misses(monkeypatch, tmp_path, passed, cod
     listed = tuple(f"worst-corner offset at {ibias * 1e6:g} uA" for ibias in sizing.IBIAS)
     results = [sizing.Outcome(name, value) for name, value in zip(listed + ("headroom of trans",), passed)]
     monkeypatch.setattr(sizing.report, "report", lambda args: sizing.verdict(results, listed=listed))
-    assert sizing.main(["--build", str(tmp_path)]) == code
+    assert sizing.main(["--build", str(tmp_path), "--doc", str(tmp_path / "sizing_report.txt")]) == code
 
 
 # CURRENTS AND MATCHING

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from blocks.gyrator import devices
 from blocks.gyrator.sizing import loop, openpin, passives, reference
-from blocks.gyrator.sizing.config import BUILD, FREQUENCY, ROOT
+from blocks.gyrator.sizing.config import BUILD, FREQUENCY, IBIAS, ROOT
 from blocks.gyrator.sizing.currents import currents
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
 from blocks.gyrator.sizing.measured import check_fresh
@@ -15,7 +15,6 @@ from jerboa.spice import NUMBER
 
 ZIN_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "zin" / "tt" / "run.log"
 MODES_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "modes" / "tt" / "run.log"
-IBIAS_ENDS = (1e-6, 2.67e-6)
 SIGNOFF_REPORT = ROOT / "build" / "signoff" / "gyrator" / "report.json"
 GYRATOR_NETLIST = "gyrator.spice"
 
@@ -26,6 +25,7 @@ Q_TOLERANCE = 0.20
 CURRENT_TOLERANCE = 0.05
 FIRST_NEGATIVE_TOLERANCE = 0.30
 RESONANCE_TOLERANCE = 0.20
+RS_TOLERANCE = 0.15
 CURRENT_LIMIT = 60e-6
 AREA_STRETCH = 30000.0
 RZ_LENGTHS = tuple(round(0.5 + 0.1 * step, 2) for step in range(41))  # um, bar lengths tried
@@ -84,7 +84,7 @@ def zin_log(path=ZIN_LOG, netlists=None):
 def modes_log(path=MODES_LOG, netlists=None):
     """Figures of the modes bench at tt, one dict per ibias end."""
     wanted = {"rs_ohm": 3, "tau_us": 1, "servo_mv": 1, "return_mv": 1}
-    return bench_points(path, "ibias_ua", wanted, len(IBIAS_ENDS), netlists)
+    return bench_points(path, "ibias_ua", wanted, len(IBIAS), netlists)
 
 
 def footprint(report=SIGNOFF_REPORT, netlists=None):
@@ -276,7 +276,17 @@ def loop_sections(args, corners):
         ("itotal", hand_current * 1e6, middle["itotal_ua"][0], CURRENT_TOLERANCE, "uA"),
         ("first negative loss without Rz", shorted / 1e3, run.first_negative / 1e3, FIRST_NEGATIVE_TOLERANCE, "kHz"),
     ]
-    lines += ["", f"HAND AGAINST SIMULATION AT TT, {case.ibias * 1e6:g} UA (zin bench of the sign-off; own run with Rz shorted)"]
+
+    # the modes bench reads Rs and L/Rs from Zin at 100 Hz, where Zin is Rs(1 + s C RD)
+    for end, point in zip(IBIAS, modes_log(args.modes_log, args.netlists)):
+        item = next(entry for entry in cases if entry.corner == "tt" and entry.ibias == end)
+        passives_tt = loop.loop_passives(item.res, item.cap, item.temp, "simulator")
+        gm_tt = abs(item.data.transfer_at("inn", FREQUENCY))
+        comparisons += [
+            (f"Rs at {end * 1e6:g} uA", loop.series_resistance(gm_tt, gm_tt, passives_tt.rd), point["rs_ohm"][0], RS_TOLERANCE, "ohm"),
+            (f"C RD at {end * 1e6:g} uA", passives_tt.c * passives_tt.rd * 1e6, point["tau_us"][0], RS_TOLERANCE, "us"),
+        ]
+    lines += ["", f"HAND AGAINST SIMULATION AT TT, {case.ibias * 1e6:g} UA (zin and modes benches of the sign-off; own run with Rz shorted)"]
     for title, predicted, simulated, tolerance, unit in comparisons:
         passed = agrees(predicted, simulated, tolerance)
         lines.append(f"  {title:<32} {predicted:10.4g} against {simulated:10.4g} {unit:<4} within {tolerance * 100:.0f} %: {'ok' if passed else 'FAIL'}")

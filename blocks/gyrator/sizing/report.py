@@ -15,7 +15,7 @@ from blocks.gyrator.sizing.currents import currents, device_table, group
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
 from blocks.gyrator.sizing.gmid import GmIdTable, gm_agrees, predict_gm
 from blocks.gyrator.sizing.headroom import exemptions, headroom_failures, margins
-from blocks.gyrator.sizing.loop_report import SIGNOFF_REPORT, ZIN_LOG, loop_sections
+from blocks.gyrator.sizing.loop_report import MODES_LOG, SIGNOFF_REPORT, ZIN_LOG, loop_sections
 from blocks.gyrator.sizing.kit import CROSSINGS, lock_corners
 from blocks.gyrator.sizing.matching import gm_mismatch_budget, offset_budget, pelgrom
 from blocks.gyrator.sizing.measured import bench_ibias, measured_spread, measured_value
@@ -336,6 +336,7 @@ def main(argv=None):
     parser.add_argument("--switch-l", default=SWITCH.l, type=float)
     parser.add_argument("--workers", default=WORKERS, type=int)
     parser.add_argument("--zin-log", default=ZIN_LOG, type=Path)
+    parser.add_argument("--modes-log", default=MODES_LOG, type=Path)
     parser.add_argument("--signoff-report", default=SIGNOFF_REPORT, type=Path)
     parser.add_argument("--doc", default=DOC, type=Path)
     args = parser.parse_args(argv)
