@@ -11,10 +11,6 @@ from blocks.gyrator import devices  # noqa: E402
 IBIAS = ("1u", "1.835u", "2.67u")  # lowest, middle and highest
 IBIAS_ENDS = ("1u", "2.67u")
 FREQUENCY = "100k"
-BRACKET = 0.1  # V either side of vcm
-BISECTION_STEPS = 16  # to 3 uV
-SECANT_STEPS = 4
-SECANT_RESIDUAL = 1e-11  # A, about 1 uV at c
 LOADS = (("open", 0.0), ("c10p", 10e-12), ("c100p", 100e-12))
 PIN_CAPACITANCE = 2e-12  # about what in carries of its own, for the kick size
 KICK_MV = 1.0
@@ -52,72 +48,34 @@ def total_current(side):
     return f"(-i(vdd_{side})-i(vib_{side}))*1e6"
 
 
-# ZIN AND ZIN_TC
-SEARCH_NAMES = ("low", "high", "middle", "i_low", "i_middle", "v0", "v1", "v2", "i0", "i1")
+# SWEPT SEARCH
+COARSE = (0.1, 1e-3)  # V either side of vcm1, V per point
+FINE = (2e-3, 2e-5)
 
 
-def search_names(sides):
-    return [f"let {name}_{side} = 0" for side in sides for name in SEARCH_NAMES]
+def swept_search(sides):
+    """DC level of each stiff source at which no DC current flows into its in, from two DC sweeps.
 
-
-def search(sides):
-    """DC level of each stiff source at which no DC current flows into its in.
-
-    Bisection inside a bracket around vcm, then secant steps from the middle of the last bracket; the
-    count of each is fixed. The bisection keeps the search off the flat ends, where the ota's saturate.
-    A secant step that leaves the last bracket is refused, because the current of an op carries the
-    convergence error of c (tens of nA at ff_hot and the highest ibias) and a secant over a few
-    microvolts can then run far. The blocks are independent circuits, so one op serves every search.
+    Every source sits on one swept level, each offset by its own block's vcm1 and then by its coarse
+    root. A sweep point starts from the solution of the point before and takes a few iterations, where
+    an op of these blocks starts again from gmin stepping. A sweep without a crossing leaves its root
+    undefined, and the run fails there.
     """
     def each(template):
         return [template.format(side=side) for side in sides]
 
-    lines = ["  op"]
-    lines += each(f"  let const.low_{{side}} = v(vcm_{{side}}) - {BRACKET:g}")
-    lines += each(f"  let const.high_{{side}} = v(vcm_{{side}}) + {BRACKET:g}")
-    lines += each("  alter vsrc_{side} dc = $&const.low_{side}")
-    lines += ["  op"]
-    lines += each("  let const.i_low_{side} = i(vsense_{side})")
-    lines += [f"  repeat {BISECTION_STEPS}"]
-    lines += each("    let const.middle_{side} = (const.low_{side} + const.high_{side})/2")
-    lines += each("    alter vsrc_{side} dc = $&const.middle_{side}")
-    lines += ["    op"]
-    for side in sides:
-        lines += [
-            f"    let const.i_middle_{side} = i(vsense_{side})",
-            f"    if const.i_middle_{side}*const.i_low_{side} > 0",
-            f"      let const.low_{side} = const.middle_{side}",
-            f"      let const.i_low_{side} = const.i_middle_{side}",
-            "    else",
-            f"      let const.high_{side} = const.middle_{side}",
-            "    end",
-        ]
-    lines += ["  end"]
-    lines += each("  let const.v0_{side} = const.low_{side}")
-    lines += each("  let const.i0_{side} = const.i_low_{side}")
-    lines += each("  let const.v1_{side} = (const.low_{side} + const.high_{side})/2")
+    lines = ["  alter vlevel dc = 0", "  op"]
+    lines += each("  let const.v1_{side} = v(x{side}.vcm1)")
+    for span, step in (COARSE, FINE):
+        lines += each("  alter vsrc_{side} dc = $&const.v1_{side}")
+        lines += [f"  dc vlevel {-span:g} {span:g} {step:g}"]
+        lines += each("  meas dc root_{side} when i(vsense_{side})=0")
+        lines += each("  let const.v1_{side} = const.v1_{side} + root_{side}")
     lines += each("  alter vsrc_{side} dc = $&const.v1_{side}")
-    lines += ["  op"]
-    lines += each("  let const.i1_{side} = i(vsense_{side})")
-    lines += [f"  repeat {SECANT_STEPS}"]
-    for side in sides:
-        lines += [
-            f"    if (abs(const.i1_{side}) > {SECANT_RESIDUAL:g}) and (const.i1_{side} <> const.i0_{side})",
-            f"      let const.v2_{side} = const.v1_{side} - const.i1_{side}*(const.v1_{side}-const.v0_{side})/(const.i1_{side}-const.i0_{side})",
-            f"      if (const.v2_{side} > const.low_{side}) and (const.v2_{side} < const.high_{side})",
-            f"        let const.v0_{side} = const.v1_{side}",
-            f"        let const.i0_{side} = const.i1_{side}",
-            f"        let const.v1_{side} = const.v2_{side}",
-            f"        alter vsrc_{side} dc = $&const.v1_{side}",
-            "      end",
-            "    end",
-        ]
-    lines += ["    op"]
-    lines += each("    let const.i1_{side} = i(vsense_{side})")
-    lines += ["  end"]
-    return lines
+    return lines + ["  op"]
 
 
+# ZIN AND ZIN_TC
 def zin_deck(corrected):
     name = "zin_tc" if corrected else "zin"
     title = (
@@ -136,7 +94,8 @@ def zin_deck(corrected):
     lines += block("neg", "{vdd}", "in_neg")
     lines += [
         "* negative mode needs a stiff source; its dc level is searched in the control block",
-        "vsrc_neg src_neg 0 dc 0 ac 1",
+        "vlevel level 0 dc 0",
+        "vsrc_neg src_neg level dc 0 ac 1",
         "vsense_neg src_neg in_neg 0",
         "",
     ]
@@ -146,7 +105,7 @@ def zin_deck(corrected):
         ".control",
         "set num_threads=1",
         "setplot const",
-        *search_names(("neg",)),
+        "let v1_neg = 0",
         "let l_pos_low = 0",
         "let l_neg_low = 0",
     ]
@@ -157,7 +116,7 @@ def zin_deck(corrected):
             f"alter iib_pos dc = {ibias}",
             f"alter iib_neg dc = {ibias}",
         ]
-        lines += search(("neg",))
+        lines += swept_search(("neg",))
         lines += [
             "  let servo_na = i(vsense_neg)*1e9",
             "  echo \"servo_na = $&servo_na\"",
@@ -290,7 +249,7 @@ def stability_rig(name, mode):
     load line crosses the block's characteristic three times.
     """
     return block(name, mode, f"in_{name}") + [
-        f"vsrc_{name} src_{name} 0 dc 0 ac 1",
+        f"vsrc_{name} src_{name} level dc 0 ac 1",
         f"vstep_{name} src_{name} step_{name} dc 0 pulse(0 0 {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1)",
         f"rsrc_{name} step_{name} source_{name} 1k",
         f"sshort_{name} step_{name} source_{name} 0 opened switch_on_low",
@@ -339,6 +298,7 @@ def modes_deck():
         ".model switch_on_low sw vt=-0.5 vh=0.1 ron=0.01 roff=1e12",
         f"vopened opened 0 dc 0 pwl(0 0 {SWITCH_OPEN:g} 0 {SWITCH_OPEN + EDGE:g} 1)",
         f"vfrozen frozen 0 dc 0 pwl(0 0 {FREEZE_AT:g} 0 {FREEZE_AT + EDGE:g} 1)",
+        "vlevel level 0 dc 0",
         "",
     ]
     names = [name for name, _, _ in STABILITY]
@@ -351,8 +311,8 @@ def modes_deck():
         "set wr_singlescale",
         "set wr_vecnames",
         "setplot const",
-        *search_names(names),
     ]
+    lines += [f"let v1_{name} = 0" for name in names]
     lines += [f"let rs_{name} = 0" for name in names]
     lines += [f"let dv_{name} = 0" for name in names]
     lines += ["let rs_servo = 0", "let tau_servo = 0"]
@@ -360,7 +320,7 @@ def modes_deck():
         # an op after a tran reads the pwl sources at the end of the tran, so the circuit is reset
         lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\""]
         lines += [f"alter iib_{name} dc = {ibias}" for name in names + ["servo"]]
-        lines += search(names)
+        lines += swept_search(names)
         lines += [f"  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
         for name, _, factor in STABILITY:
             lines += [
@@ -410,11 +370,11 @@ def dcpoint_deck():
     lines += block("pos", "0", "in_pos")
     lines += ["vdrive_pos drive_pos 0 dc 0", f"ccouple_pos drive_pos in_pos {COUPLING:g}", ""]
     lines += block("neg", "{vdd}", "in_neg")
-    lines += ["vsrc_neg src_neg 0 dc 0", "vsense_neg src_neg in_neg 0", ""]
-    lines += [".control", "set num_threads=1", "setplot const", *search_names(("neg",))]
+    lines += ["vlevel level 0 dc 0", "vsrc_neg src_neg level dc 0", "vsense_neg src_neg in_neg 0", ""]
+    lines += [".control", "set num_threads=1", "setplot const", "let v1_neg = 0"]
     for ibias in IBIAS_ENDS:
         lines += ["", f"* IBIAS {ibias}", f"alter iib_pos dc = {ibias}", f"alter iib_neg dc = {ibias}"]
-        lines += search(("neg",))
+        lines += swept_search(("neg",))
         lines += [
             "  let c_pos_mv = (v(xpos.c)-v(vcm_pos))*1e3",
             "  let c_neg_mv = (v(xneg.c)-v(vcm_neg))*1e3",

@@ -9,7 +9,7 @@ jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.
 | `make` | builds every netlist and layout and runs the gyrator sign-off |
 | `make test` | runs the tests, the own layout checks and the primitives and gyrator sign-offs |
 
-`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the `zin`, `zin_tc` and `load` decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`.
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the gyrator decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`.
 
 ## Required tools
 
@@ -22,9 +22,9 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `jerboa/` | design rules (`tech.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
 | `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells |
 | `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
-| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp` and `load.sp` are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py` |
+| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `load.sp`, `modes.sp` and `dcpoint.sp` are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `modes_post.py` reads the step runs of `modes` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and is run by hand only, never by `make` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | sizing report, the design review table and the crossings note |
+| `doc/` | the gyrator note and datasheet, sizing report, the design review table and the crossings note |
 
 All netlists are written by Hdl21. No plain SPICE template is used for a cell.
