@@ -224,19 +224,22 @@ def load_deck():
 # stability runs: name, mode, source resistance in units of Rs
 STABILITY = (("pos_half", "0", 0.5), ("neg_half", "{vdd}", 0.5), ("neg_double", "{vdd}", 2.0))
 PROBE_FREQUENCY = 100.0  # Hz, where Zin is Rs plus s L and c follows in without lag
-STEP_TARGET = 0.02  # V at c, expected from the step
+STEP_TARGET = 0.04  # V at c, expected from the step
 STEP_AT = 20e-6
-STEP_LENGTH = 150e-6  # more than five times C RD at every corner (26.7 us at ss_cold)
+STEP_LENGTH = 150e-6  # more than five times C RD at every corner (28.2 us at ss_cold)
 SETTLE = 250e-6  # about five time constants of negative mode at Rs/2, 2 C RD
 SWITCH_OPEN = 5e-6  # the short across each source resistor opens here
+SHORTED = 1e-3  # ohm, each source resistor in the search and the ac run
 # servoed drive: + until NEGATIVE_AT, - until POSITIVE_AT, + until FREEZE_AT, then ac-coupled
 NEGATIVE_AT = 200e-6
-POSITIVE_AT = 900e-6
-FREEZE_AT = 1300e-6
-STOP = 1500e-6
+POSITIVE_AT = 2200e-6  # long enough for the servo to take up 2 vos1 of a 5 mV offset
+FREEZE_AT = 2600e-6
+STOP = 2800e-6
 EDGE = 1e-6
-SERVO_SPEED = 16.0  # integrator gain Rs/(16 C RD) in negative mode, a double pole at -1/(4 C RD)
-POSITIVE_GAIN = 9.0  # times that in positive mode, a double pole at -3/(4 C RD)
+# datasheet drive per ibias end: source resistance Rs/10 and integrator gain Rs/(C RD), with the least
+# Rs (ss_cold) and the largest C RD (31.5 us, ss_cold) of the lock corners at the full resistor drift
+SERVO = {"1u": (96.0, 3.05e7), "2.67u": (14.2, 4.5e6)}  # ohm, V/(A s)
+SENSE_OFFSET = 15e-9  # A, a tenth of the dc range, read by the servo as if it flowed into in
 COUPLING = 1e-6
 MAX_STEP = 1e-6
 MODES_COLUMNS = [f"v(x{name}.c) v(vcm_{name})" for name, _, _ in STABILITY]
@@ -246,12 +249,13 @@ def stability_rig(name, mode):
     """A stiff source, a step source and a source resistor, shorted by a switch until SWITCH_OPEN.
 
     The short makes the operating point unique when the resistor is 2 Rs in negative mode, where the
-    load line crosses the block's characteristic three times.
+    load line crosses the block's characteristic three times. ngspice takes the switch as open in an
+    ac run, so the resistor itself is held at SHORTED until the tran.
     """
     return block(name, mode, f"in_{name}") + [
         f"vsrc_{name} src_{name} level dc 0 ac 1",
         f"vstep_{name} src_{name} step_{name} dc 0 pulse(0 0 {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1)",
-        f"rsrc_{name} step_{name} source_{name} 1k",
+        f"rsrc_{name} step_{name} source_{name} {SHORTED:g}",
         f"sshort_{name} step_{name} source_{name} 0 opened switch_on_low",
         f"vsense_{name} source_{name} in_{name} 0",
         "",
@@ -259,18 +263,20 @@ def stability_rig(name, mode):
 
 
 def servo_rig():
-    """The drive of the datasheet: a stiff source behind Rs/2 whose level integrates the current into in.
+    """The drive of the datasheet: a stiff source whose level integrates the current into in.
 
     The integrator's sign follows mode, and its gain is held at zero in the operating point, where the
-    loop would otherwise close through the integrator's leak with a gain of about 1e10 V/A. While the
-    servo runs, the coupling capacitor is kept at the source level through 100 ohm. At FREEZE_AT the integrator stops, the source is switched off and
-    in is switched to a coupling capacitor on the frozen level, as the zin bench drives it.
+    loop would otherwise close through the integrator's leak with a gain of about 1e10 V/A. The servo
+    reads the current with SENSE_OFFSET added. While it runs, the coupling capacitor is kept at the
+    source level through 100 ohm. At FREEZE_AT the integrator stops, the source is switched off and in
+    is switched to the coupling capacitor on the frozen level, as the zin bench drives it.
     """
     edges = f"0 0 {NEGATIVE_AT:g} 0 {NEGATIVE_AT + EDGE:g} {{vdd}} {POSITIVE_AT:g} {{vdd}} {POSITIVE_AT + EDGE:g} 0"
     lines = block("servo", f"dc 0 pwl({edges})", "in_servo")
     lines += [
         "vgain_servo gain_servo 0 dc 0 pwl(0 0 1u 0)",
-        f"bservo_servo 0 level_servo i = -v(gain_servo)*({POSITIVE_GAIN:g}-{POSITIVE_GAIN + 1:g}*v(mode_servo)/v(vdd_servo))*i(vsense_servo)*(1-v(frozen))",
+        "bservo_servo 0 level_servo i = -v(gain_servo)*(1-2*v(mode_servo)/v(vdd_servo))"
+        f"*(i(vsense_servo)+{SENSE_OFFSET:g})*(1-v(frozen))",
         "cservo_servo level_servo 0 1",
         "rservo_servo level_servo 0 10k",
         "vsrc_servo src_servo level_servo dc 0",
@@ -315,8 +321,9 @@ def modes_deck():
     lines += [f"let v1_{name} = 0" for name in names]
     lines += [f"let rs_{name} = 0" for name in names]
     lines += [f"let dv_{name} = 0" for name in names]
-    lines += ["let rs_servo = 0", "let tau_servo = 0"]
     for ibias in IBIAS_ENDS:
+        resistance, gain = SERVO[ibias]
+
         # an op after a tran reads the pwl sources at the end of the tran, so the circuit is reset
         lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\""]
         lines += [f"alter iib_{name} dc = {ibias}" for name in names + ["servo"]]
@@ -328,22 +335,18 @@ def modes_deck():
                 f"  let const.rs_{name} = abs(real(z_{name}))",
                 f"  let r_{name} = {factor:g}*const.rs_{name}",
                 f"  let follow_{name} = abs(real(z_{name})/(real(z_{name})+r_{name}))",
-                f"  let const.dv_{name} = {STEP_TARGET:g}/(abs(v(x{name}.c)/v(src_{name}))*follow_{name})",
+                f"  let const.dv_{name} = {STEP_TARGET:g}/(abs(v(x{name}.c)/v(in_{name}))*follow_{name})",
                 f"  alter rsrc_{name} = $&r_{name}",
                 f"  alter @vstep_{name}[pulse] = [ 0 $&const.dv_{name} {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1 ]",
                 f"  let rs_ohm = const.rs_{name}",
                 "  echo \"rs_ohm = $&rs_ohm\"",
             ]
         lines += [
-            "  let const.rs_servo = const.rs_neg_half",
-            "  let const.tau_servo = imag(z_neg_half)/(2*pi*%g*real(z_neg_half))" % PROBE_FREQUENCY,
-            "  let gain = const.rs_servo/(%g*const.tau_servo)" % SERVO_SPEED,
-            "  let r_servo = const.rs_servo/2",
-            f"  alter @vgain_servo[pwl] = [ 0 0 {EDGE:g} $&gain ]",
-            "  alter rsrc_servo = $&r_servo",
-            "  alter vsrc_servo dc = $&const.v1_pos_half",
-            "  let tau_us = const.tau_servo*1e6",
+            f"  let tau_us = imag(z_neg_half)/(2*pi*{PROBE_FREQUENCY:g}*real(z_neg_half))*1e6",
             "  echo \"tau_us = $&tau_us\"",
+            f"  alter @vgain_servo[pwl] = [ 0 0 {EDGE:g} {gain:g} ]",
+            f"  alter rsrc_servo = {resistance:g}",
+            "  alter vsrc_servo dc = $&const.v1_pos_half",
             f"  tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
             f"  wrdata modes_{ibias}.txt " + " ".join(MODES_COLUMNS),
             "  " + at("level_positive", "v(src_servo)", NEGATIVE_AT - 5e-6),

@@ -11,8 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gyrator_decks as decks  # noqa: E402
 
 RETURN_MAX = 10e-3  # V, c against its operating point after the step
+EXCURSION_MIN = 2 * RETURN_MAX  # V, a step that moves c less proves no return
 NEAR_VCM = 50e-3  # V, an operating point further from vcm is a latched block
 BEFORE = 1e-6  # the operating point is read this long before the step
+
+# c moves against a rising step in positive mode and with it in negative mode; a block left in the
+# other mode shows the other sign
+SENSE = {"pos_half": -1, "neg_half": 1, "neg_double": 1}
 
 
 class TraceError(Exception):
@@ -29,7 +34,13 @@ class Step:
 
     @property
     def returned(self):
-        return abs(self.offset) <= NEAR_VCM and abs(self.left) <= RETURN_MAX
+        """Near vcm, moved by the step in the sense of its mode, and back within RETURN_MAX."""
+        moved = self.excursion * SENSE[self.name] >= EXCURSION_MIN
+        return abs(self.offset) <= NEAR_VCM and moved and abs(self.left) <= RETURN_MAX
+
+    @property
+    def departed(self):
+        return abs(self.offset) > NEAR_VCM or abs(self.left) > RETURN_MAX
 
 
 # TRACES
@@ -100,7 +111,7 @@ def stable(steps):
     if missing:
         raise TraceError(f"no step run for {', '.join(sorted(missing))}")
     held = by_name["pos_half"].returned and by_name["neg_half"].returned
-    return int(held and not by_name["neg_double"].returned)
+    return int(held and by_name["neg_double"].departed)
 
 
 def figures(path):

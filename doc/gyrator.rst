@@ -1,7 +1,7 @@
 Gyrator at schematic level
 ==========================
 
-The block is two `ota` cells and one capacitor. OTA1 senses `in` against `vcm` and charges C at `c`; OTA2 senses `c` against its own reference `vcm2` and returns its current to `in`. The terminal then sees Zin = ±s·C/(gm1·gm2), as in the thesis (Design and Implementation of Immittance Circuits Using Active Building Blocks, sections 4.1 and 4.3). Four nfet_01v8_lvt switches swap the inputs of OTA1, so `mode` changes the sign of L and nothing else. The `bias` cell sets gm1 and gm2 together from `ibias`.
+The block is two `ota` cells and one capacitor. OTA1 senses `in` against its own reference `vcm1` and charges C at `c`. OTA2 senses `c` against `vcm` and returns its current to `in`. The terminal then sees Zin = ±s·C/(gm1·gm2), as in the thesis (Design and Implementation of Immittance Circuits Using Active Building Blocks, sections 4.1 and 4.3). Four nfet_01v8_lvt switches swap the inputs of OTA1, so `mode` changes the sign of L and nothing else. The `bias` cell sets gm1 and gm2 together from `ibias`.
 
 C sits behind the series resistor Rz, which cancels the lag of the two OTAs above 100 kHz. RD sets the loss as a ratio of passives and returns its current to `vrd`, which only its own buffer drives. A small capacitor `cin` at `in` keeps the resonance of L with the open pin low enough that the loss there stays positive. Every figure below comes from `make signoff-gyrator` (the sign-off on the schematic at the five lock corners) or from `make sizing`, whose whole output is kept in `doc/sizing_report.txt`.
 
@@ -20,11 +20,11 @@ Ports
    * - `mode`
      - 0 for +L, 1 for −L
    * - `vcm`
-     - OTA1's reference, for observation only
+     - OTA2's reference, for observation only
    * - `vdd`, `vss`
      - 1.8 V and ground
 
-The inner nets `c`, `cz` (between Rz and C), `vrd` and `vcm2` are reachable from a bench as `xdut.c` and so on.
+The inner nets `c`, `cz` (between Rz and C), `vrd` and `vcm1` are reachable from a bench as `xdut.c` and so on.
 
 Cells and passives
 ------------------
@@ -63,7 +63,9 @@ Cells and passives
      - nfet_01v8_lvt 4/0.15 µm; pfet_01v8 1/0.15 and nfet_01v8 0.5/0.15 µm
      -
 
-The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA, in a run of the schematic with OTA2 on `vcm` made outside the repository before `vcm2` was added. With a second buffer for OTA2 the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
+The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA, in a run of the schematic with both OTAs on `vcm` made outside the repository before the second buffer was added. With separate buffers the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
+
+The second buffer first served OTA2. `c` then settled on the second reference, which differs from `vcm` by the offset between two buffers, and a 30-seed run at tt and 1 µA of the schematic of commit 33203a6 put `c` − `vcm` at σ = 8.2 mV (from −18.0 to +14.8 mV), against the ±10 mV of `mode_return`. OTA2 now takes `vcm` and OTA1 takes `vcm1` through its switches, so `c` follows `vcm` within OTA2's own offset and only the DC level of `in` carries the offset between the buffers.
 
 Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 365 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
 
@@ -72,7 +74,7 @@ Benches
 
 The three decks are written by `benches/gyrator_decks.py` (`make decks`). Each block in a deck has its own VDD source and its own `ibias` supply, so `itotal_ua` is the VDD current plus the `ibias` current, each counted once.
 
-- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is searched on the operating point so that no DC current flows into `in`: 12 bisection steps within 100 mV of `vcm`, then up to 4 secant steps down to 10 pA. The search needs no sign and only the block's pins. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm2` in both modes.
+- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found so that no DC current flows into `in`: a DC sweep of 201 points within 100 mV of `vcm1`, then one of 201 points within 2 mV of the first crossing, each crossing interpolated by `meas`. The search needs no sign and only the block's pins, and a sweep without a crossing fails the run. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Trapezoidal integration keeps numerical damping out.
 

@@ -114,3 +114,17 @@ def test_compensation_stays_under_a_picofarad_at_the_high_corner():
     bank = devices.BUFFER_COMPENSATION
     assert bank.count * passives.plate_capacitance(bank.unit.w, bank.unit.l, "high") <= 1e-12
     assert not math.isclose(passives.plate_capacitance(bank.unit.w, bank.unit.l, "high"), passives.plate_capacitance(bank.unit.w, bank.unit.l, "nominal"))
+
+
+# FAULTS
+def test_every_fault_patch_applies_to_the_tree():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "gyrator.toml").read_text())
+    patches = [fault["patch"] for fault in config["fault"] if "patch" in fault]
+    assert "tests/faults/c_error.patch" in patches
+    for patch in patches:
+        text = (ROOT / patch).read_text()
+        assert text.splitlines()[0].startswith("Deliberate test bug"), patch
+        result = subprocess.run(["git", "apply", "--check", patch], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, f"{patch}: {result.stderr}"

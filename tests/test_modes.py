@@ -15,8 +15,13 @@ ENDED = decks.STEP_AT + decks.STEP_LENGTH
 END = ENDED + decks.SETTLE
 
 
-def returning(left_mv, excursion_mv=20.0):
+def returning(left_mv, excursion_mv=40.0):
     return [(0.0, VCM), (decks.STEP_AT, VCM), (ENDED, VCM + excursion_mv * 1e-3), (END, VCM + left_mv * 1e-3)]
+
+
+def positive(left_mv, excursion_mv=40.0):
+    """c moves against the step in positive mode."""
+    return returning(left_mv, -excursion_mv)
 
 
 def latching():
@@ -60,34 +65,46 @@ def verdict(tmp_path, positive, negative, double=None):
 
 # STABLE
 def test_both_modes_returning_with_2rs_latching_is_stable(tmp_path):
-    assert verdict(tmp_path, returning(9.0), returning(-9.0)) == 1
+    assert verdict(tmp_path, positive(9.0), returning(-9.0)) == 1
 
 
 @pytest.mark.parametrize("left", [11.0, -11.0])
 def test_returning_to_11_mv_is_not_stable_in_either_mode(tmp_path, left):
-    assert verdict(tmp_path, returning(left), returning(9.0)) == 0
-    assert verdict(tmp_path, returning(9.0), returning(left)) == 0
+    assert verdict(tmp_path, positive(left), returning(9.0)) == 0
+    assert verdict(tmp_path, positive(9.0), returning(left)) == 0
 
 
 def test_latching_at_a_rail_is_not_stable_in_either_mode(tmp_path):
     assert verdict(tmp_path, latching(), returning(9.0)) == 0
-    assert verdict(tmp_path, returning(9.0), latching()) == 0
+    assert verdict(tmp_path, positive(9.0), latching()) == 0
 
 
 def test_a_block_latched_before_the_step_is_not_stable(tmp_path):
     assert verdict(tmp_path, latched_from_start(), returning(0.0)) == 0
-    assert verdict(tmp_path, returning(0.0), latched_from_start()) == 0
+    assert verdict(tmp_path, positive(0.0), latched_from_start()) == 0
 
 
 def test_2rs_run_that_returns_is_not_stable(tmp_path):
-    assert verdict(tmp_path, returning(0.0), returning(0.0), double=returning(9.0)) == 0
+    assert verdict(tmp_path, positive(0.0), returning(0.0), double=returning(9.0)) == 0
+
+
+@pytest.mark.parametrize("excursion", [19.0, 6.0])
+def test_a_step_too_small_to_show_a_return_is_not_stable(tmp_path, excursion):
+    assert verdict(tmp_path, positive(0.0, excursion), returning(0.0)) == 0
+    assert verdict(tmp_path, positive(0.0), returning(0.0, excursion)) == 0
+    assert verdict(tmp_path, positive(0.0, 21.0), returning(0.0, 21.0)) == 1
+
+
+def test_a_block_in_the_other_mode_is_not_stable(tmp_path):
+    assert verdict(tmp_path, returning(0.0), returning(0.0)) == 0
+    assert verdict(tmp_path, positive(0.0), positive(0.0)) == 0
 
 
 def test_figures_name_each_run(tmp_path):
-    runs = {"pos_half": returning(9.0, 25.0), "neg_half": returning(-3.0), "neg_double": latching()}
+    runs = {"pos_half": positive(9.0, 25.0), "neg_half": returning(-3.0), "neg_double": latching()}
     lines = modes_post.figures(write(tmp_path / "modes.txt", runs))
     figures = dict(line.split(" = ") for line in lines)
-    assert float(figures["step_pos_half_mv"]) == pytest.approx(25.0, rel=1e-6)
+    assert float(figures["step_pos_half_mv"]) == pytest.approx(-25.0, rel=1e-6)
     assert float(figures["left_pos_half_mv"]) == pytest.approx(9.0, rel=1e-6)
     assert float(figures["left_neg_half_mv"]) == pytest.approx(-3.0, rel=1e-6)
     assert float(figures["left_neg_double_mv"]) == pytest.approx((RAIL - VCM) * 1e3, rel=1e-6)
