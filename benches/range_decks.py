@@ -14,7 +14,7 @@ FREQUENCY = "100e3"
 PERIOD = 1 / float(FREQUENCY)
 
 # DCRANGE
-BRACKET_RATIO = 0.5  # of ibias, about 3.6 times the 1 % point of a pair in weak inversion
+BRACKET_RATIO = 0.5  # of ibias, about 3.7 times the 1 % point of a pair in weak inversion
 BISECTION_STEPS = 12
 SENSES = (("in", 1), ("out", -1))  # name of the figure, sign of the current into in
 
