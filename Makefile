@@ -37,6 +37,7 @@ layouts: venv
 decks: venv
 	$(PYTHON) benches/gyrator_decks.py
 	$(PYTHON) benches/crossing_decks.py
+	$(PYTHON) benches/range_decks.py
 
 primitives: venv
 	$(HDL21) -m jerboa.build_primitives netlists

@@ -232,9 +232,9 @@ SWITCH_OPEN = 5e-6  # the short across each source resistor opens here
 SHORTED = 1e-3  # ohm, each source resistor in the search and the ac run
 # servoed drive: + until NEGATIVE_AT, - until POSITIVE_AT, + until FREEZE_AT, then ac-coupled
 NEGATIVE_AT = 200e-6
-POSITIVE_AT = 2200e-6  # long enough for the servo to take up 2 vos1 of a 5 mV offset
-FREEZE_AT = 2600e-6
-STOP = 2800e-6
+POSITIVE_AT = 2700e-6  # the servo takes up 2 vos1 of a 5 mV offset in about 1.2 ms at 2.67 uA
+FREEZE_AT = 4700e-6
+STOP = 4900e-6
 EDGE = 1e-6
 # datasheet drive per ibias end: source resistance Rs/10 and integrator gain Rs/(C RD), with the least
 # Rs (ss_cold) and the largest C RD (31.5 us, ss_cold) of the lock corners at the full resistor drift
@@ -368,27 +368,27 @@ def modes_deck():
 
 # DC POINT
 def dcpoint_deck():
-    """Where c and in settle in each mode, and the step of the source level from + to -: a run for mismatch."""
-    lines = header("gyrator dc point in both modes, for runs with mismatch", "its own tables")
+    """Where c and in settle in positive mode, a deck of single ops for runs with mismatch.
+
+    Negative mode is left out: with the kit's mismatch on, every point of the search sweep falls
+    back to gmin stepping, and a sample takes minutes.
+    """
+    lines = header("gyrator dc point in positive mode, for runs with mismatch", "its own tables")
     lines += block("pos", "0", "in_pos")
     lines += ["vdrive_pos drive_pos 0 dc 0", f"ccouple_pos drive_pos in_pos {COUPLING:g}", ""]
-    lines += block("neg", "{vdd}", "in_neg")
-    lines += ["vlevel level 0 dc 0", "vsrc_neg src_neg level dc 0", "vsense_neg src_neg in_neg 0", ""]
-    lines += [".control", "set num_threads=1", "setplot const", "let v1_neg = 0"]
+    lines += [".control", "set num_threads=1"]
     for ibias in IBIAS_ENDS:
-        lines += ["", f"* IBIAS {ibias}", f"alter iib_pos dc = {ibias}", f"alter iib_neg dc = {ibias}"]
-        lines += swept_search(("neg",))
         lines += [
-            "  let c_pos_mv = (v(xpos.c)-v(vcm_pos))*1e3",
-            "  let c_neg_mv = (v(xneg.c)-v(vcm_neg))*1e3",
-            "  let in_pos_mv = (v(in_pos)-v(vcm_pos))*1e3",
-            "  let correction_mv = (v(in_neg)-v(in_pos))*1e3",
-            "  let residual_na = i(vsense_neg)*1e9",
-            "  echo \"c_pos_mv = $&c_pos_mv\"",
-            "  echo \"c_neg_mv = $&c_neg_mv\"",
-            "  echo \"in_pos_mv = $&in_pos_mv\"",
-            "  echo \"correction_mv = $&correction_mv\"",
-            "  echo \"residual_na = $&residual_na\"",
+            "",
+            f"* IBIAS {ibias}",
+            f"alter iib_pos dc = {ibias}",
+            "op",
+            "let c_pos_mv = (v(xpos.c)-v(vcm_pos))*1e3",
+            "let in_pos_mv = (v(in_pos)-v(vcm_pos))*1e3",
+            "let vcm1_mv = (v(xpos.vcm1)-v(vcm_pos))*1e3",
+            "echo \"c_pos_mv = $&c_pos_mv\"",
+            "echo \"in_pos_mv = $&in_pos_mv\"",
+            "echo \"vcm1_mv = $&vcm1_mv\"",
         ]
     lines += [".endc", ".end", ""]
     return "dcpoint", "\n".join(lines)

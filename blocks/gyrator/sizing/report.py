@@ -16,6 +16,7 @@ from blocks.gyrator.sizing.errors import MeasurementError, SizingError
 from blocks.gyrator.sizing.gmid import GmIdTable, gm_agrees, predict_gm
 from blocks.gyrator.sizing.headroom import exemptions, headroom_failures, margins
 from blocks.gyrator.sizing.loop_report import MODES_LOG, SIGNOFF_REPORT, ZIN_LOG, loop_sections
+from blocks.gyrator.sizing.ranges import range_sections
 from blocks.gyrator.sizing.kit import CROSSINGS, lock_corners
 from blocks.gyrator.sizing.matching import gm_mismatch_budget, offset_budget, pelgrom
 from blocks.gyrator.sizing.measured import bench_ibias, measured_spread, measured_value
@@ -313,6 +314,7 @@ def report(args):
     sections.append(phase_section(corners, conditions, points, switch))
     sections.append(headroom_section(conditions, points))
     sections.append(loop_sections(args, corners))
+    sections.append(range_sections(points, corners, nominal, args.netlists))
 
     lines = []
     outcomes = []
