@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16, the gyrator schematic had a review of its own (C1 to C5), and so had the replica bias of the `ota` and `bias` cells (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16. The gyrator schematic had a review of its own (C1 to C5), and so had its mode changes (D1 to D7) and the replica bias of the `ota` and `bias` cells (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -18,8 +18,8 @@ First review (R1 to R12)
    * - R1
      - RD returned its signal current into the shared `vcm`, so positive-mode Q halved and negative mode lost its damping.
      - high
-     - RD returns to `vrd` with a buffer of its own. OTA2's reference has a second buffer (`vcm2`), because on one shared `vcm` the swing of `c` at OTA2's reference gate reached OTA1 through the inductive output impedance of the buffer: a run of the schematic with OTA2 on `vcm`, made outside the repository before `vcm2` was added, gave Q 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA.
-     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm2` (worst 7.3e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.007 to 1.055 on the schematic (`make signoff-gyrator`). The spread left comes mostly from `cin`, which adds to L in one mode and takes from it in the other.
+     - RD returns to `vrd` with a buffer of its own. OTA1's reference has a second buffer (`vcm1`), because on one shared `vcm` the swing of `c` at OTA2's reference gate reached OTA1 through the inductive output impedance of the buffer: a run of the schematic with both OTAs on `vcm`, made outside the repository before the second buffer was added, gave Q 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA. The second buffer first served OTA2 and moved to OTA1 with the mode-change part (finding C4).
+     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm1` (worst 7.3e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.007 to 1.055 on the schematic (`make signoff-gyrator`). The spread left comes mostly from `cin`, which adds to L in one mode and takes from it in the other.
    * - R2
      - Matched mirrors in the signal path put poles at 2 to 4 MHz and more lag than the loss angle.
      - high
@@ -33,8 +33,8 @@ First review (R1 to R12)
    * - R4
      - Negative mode is stable only for source impedance below Rs, and a fixed servo fails one direction of the mode change.
      - high
-     - Datasheet limit on the source impedance and a servo whose sign follows `mode`.
-     - Open, part 2 (`modes` rows).
+     - The datasheet gives |Zsrc| below Rs per corner and `ibias` end, and a servo on the current into `in` whose sign follows `mode`.
+     - The locked rows `mode_stability` and `mode_return` on the schematic at every corner (`make signoff-gyrator`), the own row `mode_held`, and `tests/test_modes.py`.
    * - R5
      - The total current counted `ibias` twice.
      - medium
@@ -44,7 +44,7 @@ First review (R1 to R12)
      - PMOS diodes of the regular device and an NMOS feeding one ran out of headroom at ss_cold.
      - medium
      - Every PMOS diode is `pfet_01v8_lvt`. The headroom table covers every device of `ota` and `bias` and the `ibias` pin, at every corner and the two supply crossings (ff 125 °C 1.62 V, ss −40 °C 1.98 V), at both `ibias` ends, and fails below 50 mV.
-     - `tests/test_sizing.py` (49 mV fails, 51 mV passes), `make sizing`. The ss_cold crossing with a transistor source on `ibias` remains for part 2.
+     - `tests/test_sizing.py` (49 mV fails, 51 mV passes), `make sizing`. The `zin` bench at ss_cold with a cascoded PMOS source on `ibias` is in the note Crossings of the lock corners.
    * - R7
      - The offset and area budgets were low.
      - medium
@@ -73,8 +73,8 @@ First review (R1 to R12)
    * - R12
      - `modes.return_mv` measured the bench's own servo.
      - medium
-     - Freeze the servo and switch to the AC-coupled drive before the figure is taken.
-     - Open, part 2 (`mode_return` with a planted 0.5 V error).
+     - The `modes` bench freezes the servo and switches `in` to the AC-coupled drive 200 µs before the figure is taken. The servo nulls the current into `in`, not `c`, so a servo left closed would not hide an offset of `c` either (finding D1).
+     - `mode_return` at every corner, and the fault `c_error`, which puts 0.5 V between `c` and OTA2's sensing input in a copy and must fail `mode_return`.
 
 Second review (cases 1 to 5)
 ----------------------------
@@ -93,12 +93,12 @@ Second review (cases 1 to 5)
      - Rz in series with C, sized as in R13. The locked row `load_stability` kicks the block with `in` open, with 10 pF and with 100 pF at both `ibias` ends: at most 0.039 of the kick is left after 100 µs at every corner on the schematic (`make signoff-gyrator`). The row after extraction waits for the layout.
    * - 2
      - Negative mode needs a servo on `c`, which has no pin.
-     - not built yet
-     - The `zin` bench holds negative mode with a stiff source whose DC level is searched so that no DC current flows into `in` (block pins only; at most 8 secant steps, stopping below 10 pA). A servo in a transient, whose sign follows `mode`, comes with the `modes` bench of part 2b. Listed in `signoff/pending`.
+     - built
+     - The servo of the datasheet integrates the current into `in`, which needs only the block's pins, with its sign following `mode`. The `zin` bench sets the same DC point by two DC sweeps of a stiff source. The `modes` bench runs + → − → + on the servoed drive, and the own row `mode_held` holds `c` within 10 mV of `vcm` at the end of the negative phase.
    * - 3
      - `modes.stable` can print 1 for a latched block.
-     - not built yet
-     - Part 2 prints 1 only when `c` returns near `vcm` after a step lasting several C·RD in both modes, and requires the 2·Rs run to show the instability. Listed in `signoff/pending`.
+     - built
+     - `stable` is 1 only when, in each mode at Rs/2, the operating point lies within 50 mV of `vcm`, a step of 150 µs moves `c` by at least 20 mV in the sense of that mode, and `c` comes back within 10 mV, and when the 2·Rs run in negative mode does not come back. `tests/test_modes.py` covers traces that latch at a rail, return to 11 mV and to 9 mV, move too little, or move in the sense of the other mode, in both orders of the modes.
    * - 4
      - The offset row left out the NMOS-to-PMOS translation error.
      - fixed
@@ -133,8 +133,8 @@ Review of the revision after the first cells (R13 to R16)
    * - R15
      - The inductor carries little DC current and a small input swing.
      - medium
-     - The sizing prints the most OTA2 can deliver into `in`, half its tail: 1.50 µA at 1 µA, 2.75 µA at 1.835 µA and 4.00 µA at 2.67 µA.
-     - Open, part 2b: DC-range and swing benches compared with the sizing's figures, and the datasheet.
+     - The `dcrange` and `swing` benches find the DC current and the amplitude at which L moves by 1 %, and the datasheet states both per `ibias` end. L is not even in the current: current into `in` reaches 1 % about three times sooner than current out of it.
+     - The own rows `dc_range_in`, `dc_range_out` and `swing`; `make sizing`, which compares the tanh estimates with the benches at tt and 1 µA within 30 %; `tests/test_ranges.py`. The headroom table is not run with `c` or `in` displaced (D6).
    * - R16
      - The C array cannot sit over the OTAs as they are routed.
      - medium
@@ -169,12 +169,12 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
      - The secant search of the `zin` bench found false roots with a 3.6 mV offset planted in OTA1's reference: `c` 491 mV from `vcm` with Q 21.9 printed, or a source driven to −172 V.
      - medium
      - The search brackets the root within 100 mV of `vcm` by 12 bisection steps before 4 secant steps, so it never leaves the region where the OTAs are linear. The deck prints `settled_mv`, `c` against `vcm2` in both modes.
-     - The own row `zin_settled` (within ±2 mV) at every corner. No run with a planted offset was made here; that case stays for the mode-change part, whose benches run with mismatch.
+     - The own row `zin_settled` (within ±2 mV) at every corner. The bisection has since given way to two DC sweeps, a coarse one within 100 mV of `vcm1` and a fine one within 2 mV of the first crossing. The `modes` bench with ±5 mV planted at OTA1's input at tt found the DC point of every block in both modes (own runs outside the repository).
    * - C4
      - `vcm2` against `vcm` has σ of 7.8 mV over 15 seeds, and `c` follows `vcm2`. At ff 125 °C 1.62 V and 2.67 µA a 3σ shift of `c` takes the headroom of `fold_out` from 80 mV to about 56 mV.
      - low
-     - None yet.
-     - Open, part 2b: the headroom table with `c` displaced by the buffer offset and the DC-range benches; `return_mv` is to be taken against `vcm2`.
+     - A 30-seed run at tt and 1 µA of a DC-point deck on this schematic gave `c` − `vcm` σ = 8.2 mV, from −18.0 to +14.8 mV, against the ±10 mV of `mode_return`. OTA2 now senses `c` against `vcm` and OTA1 senses `in` against the second buffer, renamed `vcm1`, so `c` follows `vcm` within OTA2's own offset. The buffer offset moves `in` instead (D6).
+     - `dcpoint` with 300 samples at tt (the datasheet), `mode_return` at every corner.
    * - C5
      - The buffer reference follows the resistor drift. With the corner's passives and the full drift, Gm_b at ss_cold was 106 µS against 100 µS, and the block draws 54.4 µA at ff_hot and 2.67 µA.
      - low
@@ -182,6 +182,58 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
      - `make sizing`, reference table; `tests/test_reference.py`. The current row on the schematic sees only the simulator's flat bodies.
 
 Cases that held in the reviewer's runs: the kit bar of 69.5 µm reads 512.4 kΩ at −40, 25, 27 and 125 °C and a plain resistor with the kit's whole coefficient 399.7 kΩ at 125 °C, so R14's claim that ngspice applies the constant part does not hold for ngspice-45 and the shared plan still states it; the buffer loops had 77° to 80° of phase margin at every corner and crossing; Q of the two modes agreed within 2 %; the RD current in the `vrd` buffer and the coupling of `vcm2` to `vcm` through the divider were negligible.
+
+Review of the mode changes (D1 to D7)
+-------------------------------------
+
+The mode-change part added the `modes` bench with its servoed drive and post script, the `c_error` fault, and moved the second reference buffer from OTA2 to OTA1. One reviewer who had no part in it checked the change against the requirements and the plan, by hand and with one-thread ngspice runs at tt only: the `modes` bench through `signoff sim`, copies of it with an offset planted at OTA1's input, a diagnostic of the step gain, and `zin` with 100 pF on `vcm`. The reviewer ran no other corner, no Monte Carlo and not the corrected fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D1
+     - The `c_error` patch had been written against the wiring before the buffers were swapped and did not apply, so the fault could only crash.
+     - high
+     - The patch was made again on the current tree. The servo nulls the current into `in` and never corrects `c`, so the fault fails `mode_return` with the servo frozen or not. Freezing still matters, because the AC-coupled drive is what the block meets in use.
+     - `tests/test_gyrator.py` applies every `[[fault]]` patch with `git apply --check` and checks its first line; the fault `c_error` in the sign-off's `faults`.
+   * - D2
+     - The negative phase of the servoed drive was not judged. With +4 mV at OTA1's input and 1 µA, `c` ran 430 mV from `vcm` after the + → − edge and OTA2 delivered about 0.52 µA, so the servo, whose gain followed the die, slewed at 2.2 mV/ms and `c` was still 367 mV off at the end of the 700 µs phase, while `return_mv` read 0.083 mV.
+     - high
+     - The own row `mode_held` holds `c` within 10 mV of `vcm` at the end of the negative phase. The drive is the fixed one of the datasheet (D5), whose gain at tt is 6.5 to 7.3 times higher. The negative phase lasts 2.5 ms and the last positive phase 2 ms. With ±5 mV planted at OTA1's input, the offset row's limit, the servo took up the correction of about 10 mV in about 1 ms at 1 µA and 1.2 ms at 2.67 µA (tt, own runs outside the repository).
+     - `mode_held` at every corner.
+   * - D3
+     - ngspice takes a voltage-controlled switch as open in an ac run, so the step gain was read with the 1 kΩ default source resistor in series. The steps moved `c` by 6.3 mV to 110 mV instead of 20 mV, and at 1 µA the negative-mode step moved `c` less than the 10 mV return window.
+     - medium
+     - Each source resistor stays at 1 mΩ through the DC search and the ac run and takes its value only before the tran. The step is set from v(c)/v(in) for 40 mV at `c`, and a step run counts as returned only if `c` moved by at least 20 mV in the sense of its mode.
+     - `tests/test_modes.py` (19 mV and 6 mV excursions fail, 21 mV passes); the `step_*_mv` figures printed by the post script.
+   * - D4
+     - `mode_stability` and `mode_return` were still on the pending list as not built, so a failing row would have read as open.
+     - medium
+     - The rows are listed only as waiting for the layout, like the other rows on the schematic, and the cases 2 and 3 are off the list.
+     - `signoff/pending`.
+   * - D5
+     - The drive read Rs and C·RD from each simulated die and sensed the current with an ideal ammeter. A user knows neither, and with 71 Ω of source resistance a 10 µV error in sensing is 0.14 µA, a third of the current that moves L by 1 % at 2.67 µA.
+     - medium
+     - The drive has fixed values per `ibias` end from the datasheet, a source resistance of Rs/10 and an integrator gain of Rs/(C·RD), with the least Rs and the largest C·RD over the lock corners at the full resistor drift (96 Ω and 3.05e7 V/(A·s) at 1 µA, 14.2 Ω and 4.5e6 V/(A·s) at 2.67 µA). The servo reads the current with 15 nA added, a tenth of the DC range. The linear loop s²·L + s·(Rs − R) + k stays stable for every k above zero, and its damping is at least 0.45 with these values.
+     - `mode_held` and `mode_return` at every corner.
+   * - D6
+     - `in` now follows `vcm1` less OTA1's offset, so the buffer offset (3σ about 23 mV) moves the output of OTA2. By hand, the margin of `fold_out` at ff 125 °C 1.62 V and 2.67 µA falls from 80 mV to about 56 mV, and negative mode adds twice OTA1's offset.
+     - low
+     - None yet. The rule of 50 mV still holds by the hand figure.
+     - Listed as `plan:sizing:headroom_displaced`.
+   * - D7
+     - `stable` did not check the sense of Zin, so a block stuck in negative mode passed the three step runs.
+     - low
+     - `c` moves against a rising step in positive mode and with it in negative mode, and each step run must show the sense of its mode.
+     - `tests/test_modes.py` (each mode's trace given to the other fails).
+
+Cases that held in the reviewer's runs: at tt, Q in positive and negative mode of 8.46/8.88, 8.22/8.35 and 8.09/8.15 at the three `ibias` points with the buffers swapped, as the sizing model gives; 100 pF on the `vcm` pin changed Q by less than 0.1 %; by hand, the ripple of `c` on `vcm` reaches RD through `vrd` only in quadrature, and `rpair`, a follower on a current source, does not pass it to the bias lines; the tail and pair of OTA1 keep more than 180 mV with its input common mode on `vcm1` (±23 mV at 3σ); RD's DC current now depends only on the offsets of OTA2 and the `vrd` buffer; any passive source with |Zsrc| below Rs at every frequency keeps negative mode stable, a shunt capacitor is stable, a series capacitor latches and a series inductance is fine below L.
 
 Review of the replica bias
 --------------------------

@@ -78,7 +78,7 @@ The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py`
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Trapezoidal integration keeps numerical damping out.
 - `modes` holds four blocks at each `ibias` end. Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `benches/modes_post.py` reads `c` 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. The deck prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
-- `dcpoint` finds the DC point of each mode without a transient, for runs with mismatch: `c` − `vcm`, `in` − `vcm` and the correction from positive to negative mode at both `ibias` ends. No row reads it.
+- `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out because with the kit's mismatch on every point of the search sweep falls back to gmin stepping, so a sample takes minutes. No row reads it.
 - `dcrange` drives positive mode as `zin` does and adds a DC current source into `in`. At each `ibias` end it bisects in 12 steps, from zero to half of `ibias`, for the current into `in` and separately for the current out of `in` at which L at 100 kHz has moved by 1 %, and prints `dc_in_ua` and `dc_out_ua`. A bracket that does not hold the 1 % point prints a line without a figure.
 - `swing` drives positive mode through the same 1 µF with a 100 kHz cosine whose amplitude starts at 0.25 mV and grows by √2 per transient, at most 14 times. L is taken from the fundamentals of v(in) and of the current into `in` over three periods after 30 µs, and `swing_mv` is the amplitude of v(in) at which L has moved by 1 %, interpolated log-log. A pulse in series with the drive cancels the cosine in the operating point, because the coupling capacitor would otherwise keep the peak as an offset, which the inductor turns into a DC current that saturates OTA2.
 - `dcrange` and `swing` run with `reltol=1e-5`, because the default leaves `c` 0.5 mV off its DC point and the transient turns that into enough DC current to move L by about 1 %. They also run with `noopiter`, because a plain Newton start at ff_hot can throw the body expressions of res_xhigh_po out of range, which ngspice reports as an error.

@@ -35,11 +35,7 @@ def test_zin_feeds_each_block_from_its_own_supplies():
         assert f"vmode_{side} mode_{side} 0 {mode}" in text
         assert f"(-i(vdd_{side})-i(vib_{side}))*1e6" in text
     assert "ccouple_pos drive_pos coupled_pos 1u" in text
-    sweeps = re.findall(r"dc vlevel (\S+) (\S+) (\S+)", text)
-    assert sweeps, "the source level must come from dc sweeps, whose points are counted"
-    for start, stop, step in sweeps:
-        assert (float(stop) - float(start)) / float(step) <= 400
-    assert "meas dc root_neg when i(vsense_neg)=0" in text
+    assert re.search(r"repeat \d+\n    if \(abs\(const\.i1_neg\)", text), "the source search must be limited by a count"
     assert "while" not in text
 
 
