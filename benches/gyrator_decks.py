@@ -350,6 +350,10 @@ def at(name, probe, time):
     return f"meas tran {name} find {probe} at={time:g}"
 
 
+def printed(name, expression, indent="  "):
+    return [f"{indent}let {name} = {expression}", f"{indent}echo \"{name} = $&{name}\""]
+
+
 def modes_deck():
     lines = searched("gyrator mode changes: steps at Rs/2 and 2 Rs, and + to - to + on the servoed drive", "its own tables")
     lines += [
@@ -408,12 +412,9 @@ def modes_deck():
             "  " + at("held_vcm", "v(vcm_servo)", POSITIVE_AT - 5e-6),
             "  " + at("end_c", "v(xservo.c)", STOP),
             "  " + at("end_vcm", "v(vcm_servo)", STOP),
-            "  let servo_mv = (level_negative-level_positive)*1e3",
-            "  echo \"servo_mv = $&servo_mv\"",
-            "  let held_mv = (held_c-held_vcm)*1e3",
-            "  echo \"held_mv = $&held_mv\"",
-            "  let return_mv = (end_c-end_vcm)*1e3",
-            "  echo \"return_mv = $&return_mv\"",
+            *printed("servo_mv", "(level_negative-level_positive)*1e3"),
+            *printed("held_mv", "(held_c-held_vcm)*1e3"),
+            *printed("return_mv", "(end_c-end_vcm)*1e3"),
         ]
     lines += [".endc", ".end", ""]
     return "modes", "\n".join(lines)
@@ -423,8 +424,8 @@ def modes_deck():
 def dcpoint_deck():
     """Where c and in settle in positive mode, a deck of single ops for runs with mismatch.
 
-    Negative mode is left out: with the kit's mismatch on, every point of the search sweep falls
-    back to gmin stepping, and a sample takes minutes.
+    Negative mode is left out: its search takes about twenty ops, each starting in gmin stepping, and
+    a sample would take minutes.
     """
     lines = searched("gyrator dc point in positive mode, for runs with mismatch", "its own tables")
     lines += block("pos", "0", "in_pos")
@@ -450,13 +451,13 @@ def dcpoint_deck():
 DECKS = (lambda: zin_deck(False), lambda: zin_deck(True), load_deck, modes_deck, dcpoint_deck)
 
 
-def main(argv):
+def write(decks, argv):
     folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
     folder.mkdir(parents=True, exist_ok=True)
-    for make in DECKS:
+    for make in decks:
         name, text = make()
         (folder / f"{name}.sp").write_text(text)
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    write(DECKS, sys.argv)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gyrator_decks import IBIAS_ENDS, block  # noqa: E402
+from gyrator_decks import IBIAS_ENDS, block, write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 0.01  # relative change of L that ends the range
@@ -239,13 +239,5 @@ def swing_deck():
 DECKS = (dcrange_deck, swing_deck)
 
 
-def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "benches"
-    folder.mkdir(parents=True, exist_ok=True)
-    for make in DECKS:
-        name, text = make()
-        (folder / f"{name}.sp").write_text(text)
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write(DECKS, sys.argv)

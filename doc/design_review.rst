@@ -168,8 +168,8 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
    * - C3
      - The secant search of the `zin` bench found false roots with a 3.6 mV offset planted in OTA1's reference: `c` 491 mV from `vcm` with Q 21.9 printed, or a source driven to −172 V.
      - medium
-     - The search brackets the root within 100 mV of `vcm` by 12 bisection steps before 4 secant steps, so it never leaves the region where the OTAs are linear. The deck prints `settled_mv`, `c` against `vcm2` in both modes.
-     - The own row `zin_settled` (within ±2 mV) at every corner. The bisection has since given way to two DC sweeps, a coarse one within 100 mV of `vcm1` and a fine one within 2 mV of the first crossing. The `modes` bench with ±5 mV planted at OTA1's input at tt found the DC point of every block in both modes (own runs outside the repository).
+     - The search brackets the root by bisection before a few secant steps, so it never leaves the region where the OTAs are linear, and a secant step that leaves the last bracket is refused. It now brackets within 30 mV of `vcm1`, where OTA1 senses `in`, with 14 bisection steps and 2 secant steps. The deck prints `settled_mv`, `c` against OTA2's reference, in both modes.
+     - The own row `zin_settled` (within ±2 mV) at every corner. The `modes` bench with ±5 mV planted at OTA1's input at tt found the DC point of every block in both modes (own runs outside the repository). A DC sweep in place of the bisection was tried and dropped, because under the kit's ngspice settings every point of the sweep fell back to gmin stepping.
    * - C4
      - `vcm2` against `vcm` has σ of 7.8 mV over 15 seeds, and `c` follows `vcm2`. At ff 125 °C 1.62 V and 2.67 µA a 3σ shift of `c` takes the headroom of `fold_out` from 80 mV to about 56 mV.
      - low

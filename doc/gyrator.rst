@@ -74,11 +74,11 @@ Benches
 
 The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py` (`make decks`). Each block in a deck has its own VDD source and its own `ibias` supply, so `itotal_ua` is the VDD current plus the `ibias` current, each counted once.
 
-- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found so that no DC current flows into `in`: a DC sweep of 201 points within 100 mV of `vcm1`, then one of 201 points within 2 mV of the first crossing, each crossing interpolated by `meas`. The search needs no sign and only the block's pins, and a sweep without a crossing fails the run. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
+- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is searched on the operating point so that no DC current flows into `in`: 14 bisection steps within 30 mV of `vcm1`, where OTA1 senses `in`, then 2 secant steps that must stay inside the last bracket. The search needs no sign and only the block's pins. Every op starts in gmin stepping (`noopiter`), because under the kit's ngspice settings a plain Newton start of the block ended there in every op seen, and once threw the res_xhigh_po body expressions out of range. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Trapezoidal integration keeps numerical damping out.
-- `modes` holds four blocks at each `ibias` end. Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `benches/modes_post.py` reads `c` 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. The deck prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
-- `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out because with the kit's mismatch on every point of the search sweep falls back to gmin stepping, so a sample takes minutes. No row reads it.
+- `modes` holds four blocks at each `ibias` end. Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. The resistors stay at 1 mΩ through the search and the ac run, because ngspice takes the switch that shorts them until the tran as open in an ac run. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `benches/modes_post.py` reads `c` 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. The deck prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
+- `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out, because its search takes about twenty ops a sample. No row reads it, so only `signoff sim` runs it.
 - `dcrange` drives positive mode as `zin` does and adds a DC current source into `in`. At each `ibias` end it bisects in 12 steps, from zero to half of `ibias`, for the current into `in` and separately for the current out of `in` at which L at 100 kHz has moved by 1 %, and prints `dc_in_ua` and `dc_out_ua`. A bracket that does not hold the 1 % point prints a line without a figure.
 - `swing` drives positive mode through the same 1 µF with a 100 kHz cosine whose amplitude starts at 0.25 mV and grows by √2 per transient, at most 14 times. L is taken from the fundamentals of v(in) and of the current into `in` over three periods after 30 µs, and `swing_mv` is the amplitude of v(in) at which L has moved by 1 %, interpolated log-log. A pulse in series with the drive cancels the cosine in the operating point, because the coupling capacitor would otherwise keep the peak as an offset, which the inductor turns into a DC current that saturates OTA2.
 - `dcrange` and `swing` run with `reltol=1e-5`, because the default leaves `c` 0.5 mV off its DC point and the transient turns that into enough DC current to move L by about 1 %. They also run with `noopiter`, because a plain Newton start at ff_hot can throw the body expressions of res_xhigh_po out of range, which ngspice reports as an error.
@@ -86,7 +86,7 @@ The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py`
 Results on the schematic
 ------------------------
 
-Every locked row of the three benches holds at every corner on the schematic. The rows after extraction wait for the layout and stay in `signoff/pending`.
+Every locked and own row of the gyrator holds at every corner on the schematic (`make signoff-gyrator`). The rows after extraction wait for the layout and stay in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1
@@ -148,11 +148,55 @@ Every locked row of the three benches holds at every corner on the schematic. Th
      - 0.045
    * - `zin_settled` (own)
      - ±2 mV
-     - 0.16 mV
+     - 0.18 mV
      - ss_cold
-     - 1.84 mV
+     - 1.82 mV
+   * - `mode_stability`
+     - 1
+     - 1
+     - every corner
+     -
+   * - `mode_return`
+     - ±10 mV
+     - −1.20 mV
+     - ff_hot
+     - 8.80 mV
+   * - `mode_held` (own)
+     - ±10 mV
+     - −1.25 mV
+     - ff_hot
+     - 8.75 mV
+   * - `dc_range_in` (own)
+     - at least 0.06 µA
+     - 0.0710 µA
+     - ff_hot
+     - 0.011 µA
+   * - `dc_range_out` (own)
+     - at least 0.2 µA
+     - 0.226 µA
+     - ss_cold
+     - 0.026 µA
+   * - `swing` (own)
+     - at least 2 mV
+     - 2.16 mV
+     - ss_cold
+     - 0.16 mV
 
 The rows with the drift restored hold the least margin, at ff_hot and the highest `ibias`, where the over-compensation by Rz costs the most Q.
+
+Mode changes
+------------
+
+Negative mode is stable only with a source impedance below Rs at `in`, so the `modes` bench drives each step run from a stiff source through Rs/2 or 2·Rs. At Rs/2 each step moved `c` by 35 mV to 41 mV and `c` came back within 0.45 mV of its operating point in both modes at every corner, while at 2·Rs negative mode left `c` 73 mV to 90 mV away, on another equilibrium, so `stable` read 1 everywhere. The source level in negative mode must follow a servo on the mean current into `in` whose sign follows `mode`, which the datasheet gives with fixed values per `ibias` end. A change of mode asks that servo for a step of about twice OTA1's offset, 0.15 mV to 0.26 mV on the schematic. Until it is taken up `c` sits at a rail, so the bench allows 2.5 ms in negative mode and 2 ms back in positive mode, enough for ±5 mV planted at OTA1's input, the offset row's limit. `c` ends within 1.25 mV of `vcm` at the end of the negative phase, and within 1.20 mV once the servo is frozen and `in` is coupled through 1 µF. Both are the 15 nA sense offset of the servo seen through OTA2, about 1 mV at 1 µA.
+
+The fault `c_error` puts 0.5 V between `c` and OTA2's sensing input in a copy, and the sign-off's `faults` check requires `mode_return` to fail with it.
+
+DC range and swing
+------------------
+
+The inductor carries little DC current, because gm2 falls as its pair is steered. Current into `in` reaches 1 % of L about three times sooner than current out of it: 0.071 µA against 0.226 µA at the worst corners at 1 µA, 0.201 µA against 0.594 µA at 2.67 µA. OTA2's tail node follows `c` by the share of its sensing half in the pair's gm, and a DC current shifts that share, so L gains a part linear in the current (+0.46 % per 50 nA into `in` at tt and 1 µA, in a run outside the repository). The steered pair gives the even part. The amplitude at `in` for 1 % of L is 5.2 mV to 6.2 mV at 1 µA and 2.2 mV to 2.8 mV at 2.67 µA.
+
+The sizing estimates both from the tail current and ac gm of one `ota`. The DC current is 0.0995·Imax with Imax half the tail, where sech² of a pair in weak inversion has fallen by 1 %. The swing is 0.2·(Imax/gm)/√(1 + (gm/ωC)²), the describing function of the tanh summed over OTA1 at `in` and OTA2 at `c`. At tt and 1 µA the estimates are 0.134 µA and 4.88 mV against 0.135 µA (the geometric mean of both senses, which removes the linear part) and 5.41 mV, and the sizing fails beyond 30 %. The swing estimate is low because `c` carries more than C: in a run outside the repository `c` swung 3.70 times `in`, not 4.14 times.
 
 Hand calculation against simulation
 -----------------------------------
@@ -165,6 +209,8 @@ Known weaknesses
 - The `load` bench sees the simulator's flat resistor bodies, so Rz and RD do not drift in it. The open-pin runs of the sizing cover the full drift, in the frequency domain only.
 - The block draws 51.5 µA at ff_hot and the highest `ibias`, against the plan's 48 µA target. At tt and 2.67 µA the sizing's sum of 45.35 µA (simulated 45.36 µA) splits into 24.37 µA for the two OTAs, 9.15 µA for `bias`, 6.34 µA for the two reference buffers, 1.36 µA for the `vrd` buffer, 0.45 µA for the buffer reference, 1.0 µA for the divider and 2.67 µA of `ibias`.
 - The area estimate of the sizing is 31 300 µm² before routing, above the stretch row of 30 000 µm².
-- `q_modes` reaches 1.055 at ff_hot, because `cin` adds to L in positive mode and takes from it in negative mode.
-- The offset between `vcm` and `vcm2` (σ about 8 mV over 15 seeds in the review's runs) moves `c`; the headroom table is not yet run with `c` displaced by it.
-- Negative mode in `zin` is held by a search, not by a servo in time. The search was not run here with an offset planted in OTA1. The servo, the mode changes and the runs with mismatch come with the mode-change part. The `zin` bench at the crossings of the lock corners, and once with a transistor source on `ibias`, is described in the note Crossings of the lock corners.
+- `q_modes` reaches 1.055 at ff_hot and 1.082 at ff 125 °C 1.98 V with high passives, because `cin` adds to L in positive mode and takes from it in negative mode.
+- `in` carries the offset between the two reference buffers (σ 8.3 mV over 300 samples at tt). The headroom table holds the OTA outputs at `vcm` and is not run with `in` displaced by it (review finding D6).
+- 71 nA of DC current into `in` at 1 µA moves L by 1 %, so the bandpass modulator must keep DC out of `in`.
+- Negative mode was run with mismatch only through offsets planted at OTA1, because its search takes about twenty ops a sample.
+- The `zin` bench at the crossings of the lock corners, and once with a transistor source on `ibias`, is described in the note Crossings of the lock corners.
