@@ -1,7 +1,7 @@
 Gyrator datasheet
 =================
 
-The `gyrator` is a grounded synthetic inductor between `in` and `vss`, L = C/(gm1·gm2), with C of 5 pF and gm set by `ibias`. `mode` selects +L or −L. The block is a schematic of kit devices only and is not laid out yet, so every figure below is a simulation of the schematic. Unless a line says otherwise, a figure comes from `make signoff-gyrator` at the five lock corners (tt; ss at 1.62 V and −40 °C with high passives; ff at 1.98 V and 125 °C with low passives; sf; fs), with the simulator's flat res_xhigh_po bodies. Figures marked "full drift" come from `make sizing`, which carries the whole temperature coefficient of the bars (doc/sizing_report.txt).
+The `gyrator` is a grounded synthetic inductor between `in` and `vss`, L = C/(gm1·gm2), with C of 5 pF and gm set by `ibias`. `mode` selects +L or −L. The block is a schematic of kit devices only and is not laid out yet, so every figure below is a simulation of the schematic. Unless a line says otherwise, a figure comes from `make signoff-gyrator` at the five lock corners (tt; ss at 1.62 V and −40 °C with high passives; ff at 1.98 V and 125 °C with low passives; sf; fs), with the simulator's flat res_xhigh_po bodies. Figures marked "full drift" come from `make sizing`, which carries the whole temperature coefficient of the bars (the sizing report).
 
 Pins
 ----
