@@ -65,9 +65,10 @@ def read_traces(path):
             raise TraceError(f"{path}:{number}: not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
+    # wrdata prints eleven digits, so the tiny steps at an edge of mode can print as equal times
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise TraceError(f"{path}: the scale does not rise")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise TraceError(f"{path}: the scale falls")
     return columns
 
 
@@ -76,6 +77,8 @@ def sample(time, values, at):
         raise TraceError(f"t = {at:g} s lies outside the trace ({time[0]:g} to {time[-1]:g} s)")
     for index in range(1, len(time)):
         if time[index] >= at:
+            if time[index] == time[index - 1]:
+                return values[index]
             share = (at - time[index - 1]) / (time[index] - time[index - 1])
             return values[index - 1] + share * (values[index] - values[index - 1])
     raise TraceError(f"t = {at:g} s not found")

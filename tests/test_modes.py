@@ -135,6 +135,19 @@ def test_short_trace_fails(tmp_path):
         modes_post.figures(path)
 
 
+def test_repeated_times_are_read_and_a_falling_scale_fails(tmp_path):
+    runs = {"pos_half": positive(0.0), "neg_half": returning(0.0), "neg_double": latching()}
+    path = write(tmp_path / "modes.txt", runs)
+    lines = path.read_text().splitlines()
+    repeated = [lines[0]] + [lines[1]] + lines[1:]
+    path.write_text("\n".join(repeated))
+    assert modes_post.figures(path)[0] == "stable = 1"
+    falling = [lines[0], lines[2], lines[1]] + lines[3:]
+    path.write_text("\n".join(falling))
+    with pytest.raises(modes_post.TraceError, match="falls"):
+        modes_post.figures(path)
+
+
 def test_trace_without_a_run_fails(tmp_path):
     path = write(tmp_path / "modes.txt", {"pos_half": returning(0.0), "neg_half": returning(0.0)})
     with pytest.raises(modes_post.TraceError, match="no column"):
