@@ -19,7 +19,7 @@ First review (R1 to R12)
      - RD returned its signal current into the shared `vcm`, so positive-mode Q halved and negative mode lost its damping.
      - high
      - RD returns to `vrd` with a buffer of its own. OTA1's reference has a second buffer (`vcm1`), because on one shared `vcm` the swing of `c` at OTA2's reference gate reached OTA1 through the inductive output impedance of the buffer: a run of the schematic with both OTAs on `vcm`, made outside the repository before the second buffer was added, gave Q 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA. The second buffer first served OTA2 and moved to OTA1 with the mode-change part (finding C4).
-     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm1` (worst 7.3e-5 against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.007 to 1.055 on the schematic (`make signoff-gyrator`). The spread left comes mostly from `cin`, which adds to L in one mode and takes from it in the other.
+     - `make sizing` measures gm1·|Z_shared| for a current into `vrd` seen at `vcm` and `vcm1` (worst 8.3e-5 at `vcm` against 0.02, ss_cold, 2.67 µA); `tests/test_reference.py` (0.0201 fails, 0.0199 passes). The own row `q_modes` holds Q in negative over positive mode between 0.9 and 1.1 at every corner and `ibias` point: 1.007 to 1.055 on the schematic (`make signoff-gyrator`). The spread left comes mostly from `cin`, which adds to L in one mode and takes from it in the other.
    * - R2
      - Matched mirrors in the signal path put poles at 2 to 4 MHz and more lag than the loss angle.
      - high
@@ -124,7 +124,7 @@ Review of the revision after the first cells (R13 to R16)
      - Rz sized from a run with ideal passives under-compensates at ff_hot.
      - high
      - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag: the shortest bar whose first negative loss in positive mode lies 1.5 times above the resonance of L with the open pin at every corner and tuning point (1.9 µm). The model carries the reference lag at 100 kHz only and is a lower bound (finding C2). The drawn bar of 2.7 µm (19.6 kΩ at tt, about the plan's 19 kΩ) is set by runs of the schematic with every bar at its full drift, in which a 2.2 µm bar left −295 nS at ff 125 °C 1.62 V and 2.67 µA (run outside the repository). `cin`, four plates at `in`, keeps the open-pin resonance low (finding C1).
-     - `make sizing` (Rz section, which fails if the drawn bar is shorter than the model's, and the open-pin table, least 365 nS against 50 nS at ff 125 °C 1.62 V and 1 µA); `tests/test_loop.py`; `load_stability` (at most 0.039) and the `q` row at the highest `ibias` on the schematic.
+     - `make sizing` (Rz section, which fails if the drawn bar is shorter than the model's, and the open-pin table, least 360 nS against 50 nS at ff 125 °C 1.62 V and 1 µA); `tests/test_loop.py`; `load_stability` (at most 0.039) and the `q` row at the highest `ibias` on the schematic.
    * - R14
      - ngspice applies only the constant part of the drift of `res_xhigh_po`.
      - medium
@@ -158,7 +158,7 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
    * - C1
      - With `in` open the block oscillated at ff_hot and 1 µA (kick 11.6 times larger after 100 µs with the 2.2 µm Rz), and with the 2.7 µm Rz it still oscillated at ff 125 °C 1.62 V and 1 µA once every bar carried the kit's full drift (Re Yin −80 nS at the 1.06 MHz open-pin resonance, kick 3.16).
      - high
-     - Four plates at `in` (1.25 pF) move the open-pin resonance down to 0.65 MHz at ff_hot and 1 µA, where the loss is positive. With every bar at its full drift the least loss at the open-pin resonance is then 365 nS (ff 125 °C 1.62 V, 1 µA) over the lock corners and four crossings.
+     - Four plates at `in` (1.25 pF) move the open-pin resonance down to 0.65 MHz at ff_hot and 1 µA, where the loss is positive. With every bar at its full drift the least loss at the open-pin resonance is then 360 nS (ff 125 °C 1.62 V, 1 µA) over the lock corners and four crossings.
      - `make sizing`, open-pin table: a run of the schematic per lock corner, per crossing of supply or passives and per `ibias` end, with every bar replaced by a plain resistor of its full-drift value; fails below 50 nS. `load_stability` on the schematic at the lock corners. `tests/test_loop.py` for the resonance reading and the limit.
    * - C2
      - The Rz rule assumed 1.5 pF of wiring at `in` and a reference lag taken from Gm_b at 100 kHz. The buffer impedance rises to 24 kΩ at 1 MHz, so the model put the first negative loss at twice the frequency the schematic showed.

@@ -67,7 +67,7 @@ The reference buffers are two-stage Miller amplifiers in unity gain, biased from
 
 The second buffer first served OTA2. `c` then settled on the second reference, which differs from `vcm` by the offset between two buffers, and a 30-seed run at tt and 1 µA of the schematic of commit 33203a6 put `c` − `vcm` at σ = 8.2 mV (from −18.0 to +14.8 mV), against the ±10 mV of `mode_return`. OTA2 now takes `vcm` and OTA1 takes `vcm1` through its switches, so `c` follows `vcm` within OTA2's own offset and only the DC level of `in` carries the offset between the buffers.
 
-Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 365 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
+Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 360 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
 
 Benches
 -------
