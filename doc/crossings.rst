@@ -165,7 +165,7 @@ The rows judge these figures. The own rows `q_modes` and `zin_settled` come from
      - `zin.settled_mv`
      - −2 mV to 2 mV
 
-The table gives the worst value of each row at each crossing, with the `ibias` point and the mode where it falls. `l_ratio` is taken between the two `ibias` ends, and `q_modes` is a ratio of both modes. The `zin_source` figures are judged by hand against the same limits, because the locked rows name the `zin` bench only. Its `ibias` points are given at their nominal values. The currents delivered into the pin were 1.0006, 1.8349 and 2.6692 µA. The run with the ideal source at ss_cold is listed for comparison.
+The table gives the worst value of each row at each crossing, with the `ibias` point and the mode where it falls. `l_ratio` is taken between the two `ibias` ends, and `q_modes` is a ratio of both modes. The `zin_source` figures are held against the same limits in this note only, because the locked rows name the `zin` bench only. Its `ibias` points are given at their nominal values. The currents delivered into the pin were 1.0006, 1.8349 and 2.6692 µA. The run with the ideal source at ss_cold is listed for comparison.
 
 ================  ================  ======  ============  ========  ======
 crossing          row               worst   ibias         mode      margin
