@@ -208,6 +208,9 @@ def test_rs_comparison_catches_a_factor_of_two():
     assert loop_report.agrees(1444.0, 1485.8, loop_report.RS_TOLERANCE)
     assert not loop_report.agrees(2 * 1444.0, 1485.8, loop_report.RS_TOLERANCE)
     assert not loop_report.agrees(1444.0 / 2, 1485.8, loop_report.RS_TOLERANCE)
+    assert loop_report.agrees(1.14 * 1485.8, 1485.8, loop_report.RS_TOLERANCE)
+    assert not loop_report.agrees(1.16 * 1485.8, 1485.8, loop_report.RS_TOLERANCE)
+    assert not loop_report.agrees(0.84 * 1485.8, 1485.8, loop_report.RS_TOLERANCE)
 
 
 def test_footprint_refuses_a_report_without_area(tmp_path):

@@ -84,6 +84,14 @@ def test_a_block_latched_before_the_step_is_not_stable(tmp_path):
     assert verdict(tmp_path, positive(0.0), latched_from_start()) == 0
 
 
+@pytest.mark.parametrize("offset_mv, expected", [(49.0, 1), (51.0, 0), (-49.0, 1), (-51.0, 0)])
+def test_an_operating_point_just_past_50_mv_from_vcm_is_not_stable(tmp_path, offset_mv, expected):
+    shift = offset_mv * 1e-3
+    shifted = [(time, value + shift) for time, value in returning(0.0)]
+    assert verdict(tmp_path, positive(0.0), shifted) == expected
+    assert verdict(tmp_path, [(time, value + shift) for time, value in positive(0.0)], returning(0.0)) == expected
+
+
 def test_2rs_run_that_returns_is_not_stable(tmp_path):
     assert verdict(tmp_path, positive(0.0), returning(0.0), double=returning(9.0)) == 0
 

@@ -46,8 +46,9 @@ def agrees(predicted, simulated, tolerance):
 def bench_points(path, start, wanted, count, netlists=None):
     """Figures of a sign-off bench log, one dict per point, a point beginning where start is printed.
 
-    wanted gives how many times each name must be printed in a point. With netlists given, a log older
-    than the gyrator netlist there is refused.
+    wanted gives how many times each name must be printed in a point. A line that starts with start or
+    a wanted name and holds no number raises. With netlists given, a log older than the gyrator netlist
+    there is refused.
     """
     path = Path(path)
     if not path.is_file():
@@ -57,9 +58,12 @@ def bench_points(path, start, wanted, count, netlists=None):
     points = []
     pattern = re.compile(rf"^(\w+) = ({NUMBER})$")
     for line in path.read_text().splitlines():
-        match = pattern.match(line.strip())
-        if not match:
+        line = line.strip()
+        if line.split(" ", 1)[0] not in wanted and line.split(" ", 1)[0] != start:
             continue
+        match = pattern.match(line)
+        if not match:
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
         name, value = match.group(1), float(match.group(2))
         if name == start:
             points.append({})

@@ -1,7 +1,5 @@
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from blocks.gyrator import devices
 from blocks.gyrator.sizing import loop, passives
@@ -9,10 +7,8 @@ from blocks.gyrator.sizing.bench import instances
 from blocks.gyrator.sizing.config import FREQUENCY, IBIAS, NETLISTS, ROOT, TAIL
 from blocks.gyrator.sizing.currents import group
 from blocks.gyrator.sizing.errors import MeasurementError, SizingError
-from blocks.gyrator.sizing.loop_report import agrees
-from blocks.gyrator.sizing.measured import check_fresh
+from blocks.gyrator.sizing.loop_report import agrees, bench_points as bench_log
 from blocks.gyrator.sizing.verdict import Outcome
-from jerboa.spice import NUMBER
 
 SPEC = ROOT / "build" / "signoff" / "gyrator" / "spec"
 DCRANGE_LOG = SPEC / "dcrange" / "tt" / "run.log"
@@ -35,9 +31,6 @@ COMPRESSION = 2 * math.sqrt(TARGET)
 # about 1 % and the swing estimate by about 10 %, because gm1/(ωC) leaves out what c carries
 # besides C.
 TOLERANCE = 0.30
-
-FIGURE = re.compile(rf"^(\w+) = ({NUMBER})$")
-
 
 # HAND FIGURES
 @dataclass(frozen=True)
@@ -93,43 +86,20 @@ def capacitance_at(corner):
 def bench_points(path, figures, netlists=None, ends=IBIAS):
     """Figures of a range bench, one dict per ibias end in the order printed.
 
-    A missing figure, a line under a figure's name that is not a number, or a log older than the
-    gyrator netlist in netlists raises.
+    A missing or repeated figure, a line under a figure's name that is not a number, an ibias end out
+    of order, a magnitude that is not positive, or a log older than the gyrator netlist in netlists raises.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: not found, run the bench at tt")
-    if netlists is not None:
-        check_fresh(path, netlists, cells=("gyrator",))
-    points = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        name = line.split(" ", 1)[0]
-        if name != MARKER and name not in figures:
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise MeasurementError(f"{path}: unreadable line {line!r}")
-        value = float(match.group(2))
-        if name == MARKER:
-            points.append({MARKER: value})
-        elif not points:
-            raise MeasurementError(f"{path}: {name} before the first {MARKER}")
-        elif name in points[-1]:
-            raise MeasurementError(f"{path}: {name} printed twice at {points[-1][MARKER]:g} uA")
-        elif value <= 0:
-            raise MeasurementError(f"{path}: {name} = {value:g}, a magnitude must be positive")
-        else:
-            points[-1][name] = value
-    printed = [point[MARKER] for point in points]
+    points = bench_log(path, MARKER, {MARKER: 1, **{name: 1 for name in figures}}, len(ends), netlists)
+    printed = [point[MARKER][0] for point in points]
     expected = [ibias * 1e6 for ibias in ends]
-    if len(printed) != len(expected) or not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(printed, expected)):
+    if not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(printed, expected)):
         raise MeasurementError(f"{path}: ibias ends {printed}, expected {expected}")
-    for point in points:
-        missing = [name for name in figures if name not in point]
-        if missing:
-            raise MeasurementError(f"{path}: {', '.join(missing)} missing at {point[MARKER]:g} uA")
-    return points
+    values = [{name: point[name][0] for name in (MARKER, *figures)} for point in points]
+    for point in values:
+        for name in figures:
+            if point[name] <= 0:
+                raise MeasurementError(f"{path}: {name} = {point[name]:g}, a magnitude must be positive")
+    return values
 
 
 # HAND AGAINST SIMULATION
