@@ -87,13 +87,15 @@ def zin_source_deck():
         )
         text = replace(text, ideal, "\n".join(source(side)) + "\n", 1)
 
+        # the search gives each setting again after its reset
         for ibias in gyrator_decks.IBIAS:
-            text = replace(
-                text,
-                f"alter iib_{side} dc = {ibias}\n",
-                f"alter iref_{side} dc = {ibias}\nalter icbias_{side} dc = {ibias}\n",
-                1,
-            )
+            for indent, count in (("", 1), ("  ", 1)):
+                text = replace(
+                    text,
+                    f"\n{indent}alter iib_{side} dc = {ibias}\n",
+                    f"\n{indent}alter iref_{side} dc = {ibias}\n{indent}alter icbias_{side} dc = {ibias}\n",
+                    count,
+                )
 
         # itotal_ua counts the delivered current at the pin, never the reference branches
         total = f"(-i(vdd_{side})+i(vpin_{side}))*1e6"

@@ -1,5 +1,6 @@
 """Writes the zin, zin_tc, load, modes and dcpoint decks of the gyrator: python3 benches/gyrator_decks.py [folder]."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,9 +13,10 @@ IBIAS = ("1u", "1.835u", "2.67u")  # lowest, middle and highest
 IBIAS_ENDS = ("1u", "2.67u")
 FREQUENCY = "100k"
 BRACKET = 0.03  # V either side of vcm1, six times the offset rows' limit
-BISECTION_STEPS = 14  # to 4 uV
-SECANT_STEPS = 2
-SECANT_RESIDUAL = 1e-11  # A, about 1 uV at c
+RESIDUAL = 10e-9  # A into in at the level found, at most 0.7 mV at c with the least gm2 (15 uS)
+OPEN = 1e12  # ohm, the source resistor while positive mode sets its own level
+SEARCH_LENGTH = 630e-6  # 20 C RD at ss_cold with the full drift of the bars, the longest C RD
+SEARCH_BOOST = 4
 LOADS = (("open", 0.0), ("c10p", 10e-12), ("c100p", 100e-12))
 PIN_CAPACITANCE = 2e-12  # about what in carries of its own, for the kick size
 KICK_MV = 1.0
@@ -37,7 +39,7 @@ def header(title, source):
 
 
 def searched(title, source):
-    """Header of a deck that runs many ops, each of which starts in gmin stepping.
+    """Header of a deck that runs ops of the block.
 
     Under the kit's ngbehavior=hsa a plain Newton start of these blocks ended in gmin stepping in every
     op seen here, and at ss -40 C 1.98 V it threw the res_xhigh_po body expressions out of range, which
@@ -63,71 +65,84 @@ def total_current(side):
 
 
 # SOURCE SEARCH
-SEARCH_NAMES = ("low", "high", "middle", "i_low", "i_middle", "v0", "v1", "v2", "i0", "i1")
-
-
 def search_names(sides):
-    return [f"let {name}_{side} = 0" for side in sides for name in SEARCH_NAMES]
+    return [f"let level_{side} = 0" for side in sides]
 
 
-def search(sides, bracket=BRACKET, bisections=BISECTION_STEPS, secants=SECANT_STEPS):
-    """DC level of each stiff source at which no DC current flows into its in.
+def search_source(side, sign):
+    """The stiff source of side, on top of vcm1 plus the level of a servo while node searching is at 1 V.
 
-    Bisection inside a bracket around vcm1, where OTA1 senses in, then secant steps from the middle of the last bracket; the
-    count of each is fixed. The bisection keeps the search off the flat ends, where the ota's saturate.
-    A secant step that leaves the last bracket is refused, because the current of an op carries the
-    convergence error of c (tens of nA at ff_hot and the highest ibias) and a secant over a few
-    microvolts can then run far. The blocks are independent circuits, so one op serves every search.
-    A dc sweep would start each point from the one before, but with the kit's ngbehavior=hsa every
-    point of these blocks falls back to gmin stepping, as every op does, so counted ops are cheaper.
+    The servo is the datasheet's drive without its source resistor: the level integrates the current
+    into in, with the sign of the mode, at the gain that vsearchgain holds. Its gain is zero in the
+    operating point, where the loop would otherwise close through the leak of the level's capacitor.
     """
-    def each(template):
-        return [template.format(side=side) for side in sides]
+    return [
+        "vsearching searching 0 dc 1",
+        f"vsearchgain searchgain 0 dc 0 pwl(0 0 {EDGE:g} 1)",
+        f"vsrc_{side} src_{side} base_{side} dc 0 ac 1",
+        f"bsearch_{side} base_{side} 0 v = v(searching)*(v(x{side}.vcm1) + v(search_{side}))",
+        f"bintegrate_{side} 0 search_{side} i = {-sign}*v(searching)*v(searchgain)*i(vsense_{side})",
+        f"csearch_{side} search_{side} 0 1",
+        f"rsearch_{side} search_{side} 0 10k",
+    ]
 
-    lines = ["  op"]
-    lines += each(f"  let const.low_{{side}} = v(x{{side}}.vcm1) - {bracket:g}")
-    lines += each(f"  let const.high_{{side}} = v(x{{side}}.vcm1) + {bracket:g}")
-    lines += each("  alter vsrc_{side} dc = $&const.low_{side}")
-    lines += ["  op"]
-    lines += each("  let const.i_low_{side} = i(vsense_{side})")
-    lines += [f"  repeat {bisections}"]
-    lines += each("    let const.middle_{side} = (const.low_{side} + const.high_{side})/2")
-    lines += each("    alter vsrc_{side} dc = $&const.middle_{side}")
-    lines += ["    op"]
-    for side in sides:
-        lines += [
-            f"    let const.i_middle_{side} = i(vsense_{side})",
-            f"    if const.i_middle_{side}*const.i_low_{side} > 0",
-            f"      let const.low_{side} = const.middle_{side}",
-            f"      let const.i_low_{side} = const.i_middle_{side}",
-            "    else",
-            f"      let const.high_{side} = const.middle_{side}",
-            "    end",
-        ]
-    lines += ["  end"]
-    lines += each("  let const.v0_{side} = const.low_{side}")
-    lines += each("  let const.i0_{side} = const.i_low_{side}")
-    lines += each("  let const.v1_{side} = (const.low_{side} + const.high_{side})/2")
-    lines += each("  alter vsrc_{side} dc = $&const.v1_{side}")
-    lines += ["  op"]
-    lines += each("  let const.i1_{side} = i(vsense_{side})")
-    lines += [f"  repeat {secants}"]
-    for side in sides:
-        lines += [
-            f"    if (abs(const.i1_{side}) > {SECANT_RESIDUAL:g}) and (const.i1_{side} <> const.i0_{side})",
-            f"      let const.v2_{side} = const.v1_{side} - const.i1_{side}*(const.v1_{side}-const.v0_{side})/(const.i1_{side}-const.i0_{side})",
-            f"      if (const.v2_{side} > const.low_{side}) and (const.v2_{side} < const.high_{side})",
-            f"        let const.v0_{side} = const.v1_{side}",
-            f"        let const.i0_{side} = const.i1_{side}",
-            f"        let const.v1_{side} = const.v2_{side}",
-            f"        alter vsrc_{side} dc = $&const.v1_{side}",
-            "      end",
-            "    end",
-        ]
-    lines += ["    op"]
-    lines += each("    let const.i1_{side} = i(vsense_{side})")
-    lines += ["  end"]
-    return lines
+
+def search_gain(ibias):
+    """SEARCH_BOOST times the servo gain of the modes bench at the ibias ends, their geometric mean in between.
+
+    With no source resistor the loop stays stable at any gain and decays with 2 C RD once underdamped, so
+    the boost buys slew for an OTA1 offset of 5 mV, where c sits at a rail and OTA2 delivers its least
+    saturated current, about 1.3 uA at 2.67 uA, and costs damping alone.
+    """
+    if ibias in SERVO:
+        return SEARCH_BOOST * SERVO[ibias][1]
+    return SEARCH_BOOST * math.sqrt(math.prod(gain for _, gain in SERVO.values()))
+
+
+def search(side, gain, settings, indent="  "):
+    """DC level of the stiff source of side at which no DC current flows into its in.
+
+    Under the kit's ngbehavior=hsa every op, and every point of a dc sweep, of the block starts in gmin
+    stepping, so a search by ops or sweeps costs one gmin-stepped solution a step. Instead a transient
+    of SEARCH_LENGTH lets the servo settle from vcm1, and one op at the level it reached checks it. The
+    circuit is reset after the transient, so settings are given again. A level further than BRACKET
+    from vcm1, or more than RESIDUAL flowing, ends the run before any figure of the point is printed.
+    """
+    return [
+        f"{indent}alter vsearching dc = 1",
+        f"{indent}alter vsrc_{side} dc = 0",
+        f"{indent}alter @vsearchgain[pwl] = [ 0 0 {EDGE:g} {gain:g} ]",
+        f"{indent}tran {MAX_STEP:g} {SEARCH_LENGTH:g} 0 {MAX_STEP:g}",
+        f"{indent}let const.level_{side} = v(src_{side})[length(v(src_{side}))-1]",
+        f"{indent}reset",
+        *(indent + line for line in settings),
+        f"{indent}alter vsearching dc = 0",
+        f"{indent}alter vsrc_{side} dc = $&const.level_{side}",
+        f"{indent}op",
+        *checked(side, indent),
+    ]
+
+
+def open_search(side, resistor, indent="  "):
+    """The level of a block in positive mode: its own dc point with the source behind OPEN ohm."""
+    return [
+        f"{indent}alter {resistor} = {OPEN:g}",
+        f"{indent}op",
+        f"{indent}let const.level_{side} = v(in_{side})",
+        *checked(side, indent),
+        f"{indent}alter vsrc_{side} dc = $&const.level_{side}",
+    ]
+
+
+def checked(side, indent):
+    return [
+        f"{indent}let offset_{side} = const.level_{side} - v(x{side}.vcm1)",
+        f"{indent}let residual_{side} = i(vsense_{side})",
+        f"{indent}if (abs(offset_{side}) > {BRACKET:g}) or (abs(residual_{side}) > {RESIDUAL:g})",
+        f"{indent}  echo \"source search of {side}: level $&offset_{side} V from vcm1 with $&residual_{side} A flowing\"",
+        f"{indent}  quit 1",
+        f"{indent}end",
+    ]
 
 
 # ZIN AND ZIN_TC
@@ -149,7 +164,7 @@ def zin_deck(corrected):
     lines += block("neg", "{vdd}", "in_neg")
     lines += [
         "* negative mode needs a stiff source; its dc level is searched in the control block",
-        "vsrc_neg src_neg 0 dc 0 ac 1",
+        *search_source("neg", -1),
         "vsense_neg src_neg in_neg 0",
         "",
     ]
@@ -164,13 +179,9 @@ def zin_deck(corrected):
         "let l_neg_low = 0",
     ]
     for index, ibias in enumerate(IBIAS):
-        lines += [
-            "",
-            f"* IBIAS {ibias}",
-            f"alter iib_pos dc = {ibias}",
-            f"alter iib_neg dc = {ibias}",
-        ]
-        lines += search(("neg",))
+        settings = [f"alter iib_pos dc = {ibias}", f"alter iib_neg dc = {ibias}"]
+        lines += ["", f"* IBIAS {ibias}", *settings]
+        lines += search("neg", search_gain(ibias), settings)
         lines += [
             "  let servo_na = i(vsense_neg)*1e9",
             "  echo \"servo_na = $&servo_na\"",
@@ -244,34 +255,37 @@ def kick_current(capacitance):
     return KICK_MV * 1e-3 * (capacitance + PIN_CAPACITANCE) / KICK_WIDTH
 
 
-def load_deck():
-    lines = header("gyrator in positive mode kicked with in open and with 10 pF and 100 pF", "its own tables")
-    for name, capacitance in LOADS:
-        lines += block(name, "0", f"in_{name}")
-        if capacitance:
-            lines.append(f"cload_{name} in_{name} 0 {capacitance:g}")
-        lines += [
-            f"ikick_{name} 0 in_{name} dc 0 pulse(0 {kick_current(capacitance):.4g} {KICK_AT:g} 1n 1n {KICK_WIDTH:g} 1)",
-            "",
-        ]
+def load_deck(name, capacitance):
+    """One block kicked in positive mode, its largest step a fixed share of its own ringing period.
+
+    The load lowers the open-pin resonance by the square root of the capacitance it adds, so the step
+    grows by the same ratio and every block keeps about 50 points a period.
+    """
+    step = STEP * math.sqrt((capacitance + PIN_CAPACITANCE) / PIN_CAPACITANCE)
+    title = f"gyrator in positive mode kicked with in {'open' if not capacitance else f'loaded by {capacitance * 1e12:g} pF'}"
+    lines = header(title, "its own tables")
+    lines += block(name, "0", f"in_{name}")
+    if capacitance:
+        lines.append(f"cload_{name} in_{name} 0 {capacitance:g}")
+    lines += [
+        f"ikick_{name} 0 in_{name} dc 0 pulse(0 {kick_current(capacitance):.4g} {KICK_AT:g} 1n 1n {KICK_WIDTH:g} 1)",
+        "",
+    ]
     stop = LATE[1] + 5e-6
-    lines += [".option method=trap", ".control", "set num_threads=1", "save " + " ".join(f"v(in_{name})" for name, _ in LOADS)]
+    probe = f"v(in_{name})"
+    lines += [".option method=trap", ".control", "set num_threads=1", f"save {probe}"]
     for ibias in IBIAS_ENDS:
-        lines += ["", f"* IBIAS {ibias}"]
-        lines += [f"alter iib_{name} dc = {ibias}" for name, _ in LOADS]
-        lines.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
-        for name, _ in LOADS:
-            probe = f"v(in_{name})"
-            lines += [
-                f"meas tran early_max_{name} max {probe} from={EARLY[0]:g} to={EARLY[1]:g}",
-                f"meas tran early_min_{name} min {probe} from={EARLY[0]:g} to={EARLY[1]:g}",
-                f"meas tran late_max_{name} max {probe} from={LATE[0]:g} to={LATE[1]:g}",
-                f"meas tran late_min_{name} min {probe} from={LATE[0]:g} to={LATE[1]:g}",
-                f"let left_{name} = (late_max_{name}-late_min_{name})/(early_max_{name}-early_min_{name})",
-                f"echo \"kick_left = $&left_{name}\"",
-            ]
+        lines += ["", f"* IBIAS {ibias}", f"alter iib_{name} dc = {ibias}", f"tran {step:.4g} {stop:g} 0 {step:.4g}"]
+        lines += [
+            f"meas tran early_max max {probe} from={EARLY[0]:g} to={EARLY[1]:g}",
+            f"meas tran early_min min {probe} from={EARLY[0]:g} to={EARLY[1]:g}",
+            f"meas tran late_max max {probe} from={LATE[0]:g} to={LATE[1]:g}",
+            f"meas tran late_min min {probe} from={LATE[0]:g} to={LATE[1]:g}",
+            "let left = (late_max-late_min)/(early_max-early_min)",
+            "echo \"kick_left = $&left\"",
+        ]
     lines += [".endc", ".end", ""]
-    return "load", "\n".join(lines)
+    return f"load_{name}", "\n".join(lines)
 
 
 # MODES
@@ -296,7 +310,6 @@ SERVO = {"1u": (96.0, 3.05e7), "2.67u": (14.2, 4.5e6)}  # ohm, V/(A s)
 SENSE_OFFSET = 15e-9  # A, a tenth of the dc range, read by the servo as if it flowed into in
 COUPLING = 1e-6
 MAX_STEP = 1e-6
-MODES_COLUMNS = [f"v(x{name}.c) v(vcm_{name})" for name, _, _ in STABILITY]
 
 
 def stability_rig(name, mode):
@@ -307,7 +320,7 @@ def stability_rig(name, mode):
     ac run, so the resistor itself is held at SHORTED until the tran.
     """
     return block(name, mode, f"in_{name}") + [
-        f"vsrc_{name} src_{name} 0 dc 0 ac 1",
+        *search_source(name, 1 if mode == "0" else -1),
         f"vstep_{name} src_{name} step_{name} dc 0 pulse(0 0 {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1)",
         f"rsrc_{name} step_{name} source_{name} {SHORTED:g}",
         f"sshort_{name} step_{name} source_{name} 0 opened switch_on_low",
@@ -354,58 +367,81 @@ def printed(name, expression, indent="  "):
     return [f"{indent}let {name} = {expression}", f"{indent}echo \"{name} = $&{name}\""]
 
 
-def modes_deck():
-    lines = searched("gyrator mode changes: steps at Rs/2 and 2 Rs, and + to - to + on the servoed drive", "its own tables")
-    lines += [
+def switch_models():
+    return [
         "* switch_on_low takes its control the other way round: 0, then the control node",
         ".model switch_on_high sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
         ".model switch_on_low sw vt=-0.5 vh=0.1 ron=0.01 roff=1e12",
-        f"vopened opened 0 dc 0 pwl(0 0 {SWITCH_OPEN:g} 0 {SWITCH_OPEN + EDGE:g} 1)",
-        f"vfrozen frozen 0 dc 0 pwl(0 0 {FREEZE_AT:g} 0 {FREEZE_AT + EDGE:g} 1)",
-        "",
     ]
-    names = [name for name, _, _ in STABILITY]
-    for name, mode, _ in STABILITY:
-        lines += stability_rig(name, mode)
-    lines += servo_rig()
+
+
+def stability_deck(name, mode, factor):
+    """A step at the source resistance factor times Rs, from the searched dc point, for modes_bench.py."""
+    lines = searched(f"gyrator step at {factor:g} Rs in {'positive' if mode == '0' else 'negative'} mode", "its own tables")
+    lines += switch_models()
+    lines += [f"vopened opened 0 dc 0 pwl(0 0 {SWITCH_OPEN:g} 0 {SWITCH_OPEN + EDGE:g} 1)", ""]
+    lines += stability_rig(name, mode)
+    stop = STEP_AT + STEP_LENGTH + SETTLE + 10e-6
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "setplot const",
+        *search_names((name,)),
+        f"let rs_{name} = 0",
+        f"let dv_{name} = 0",
     ]
-    lines += search_names(names)
-    lines += [f"let rs_{name} = 0" for name in names]
-    lines += [f"let dv_{name} = 0" for name in names]
     for ibias in IBIAS_ENDS:
-        resistance, gain = SERVO[ibias]
 
         # an op after a tran reads the pwl sources at the end of the tran, so the circuit is reset
-        lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\""]
-        lines += [f"alter iib_{name} dc = {ibias}" for name in names + ["servo"]]
-        lines += search(names)
-        lines += [f"  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}"]
-        for name, _, factor in STABILITY:
+        settings = [f"alter iib_{name} dc = {ibias}"]
+        lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\"", *settings]
+        lines += search(name, search_gain(ibias), settings)
+        lines += [
+            f"  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+            f"  let z_{name} = v(in_{name})/i(vsense_{name})",
+            f"  let const.rs_{name} = abs(real(z_{name}))",
+            f"  let r_{name} = {factor:g}*const.rs_{name}",
+            f"  let follow_{name} = abs(real(z_{name})/(real(z_{name})+r_{name}))",
+            f"  let const.dv_{name} = {STEP_TARGET:g}/(abs(v(x{name}.c)/v(in_{name}))*follow_{name})",
+            f"  alter rsrc_{name} = $&r_{name}",
+            f"  alter @vstep_{name}[pulse] = [ 0 $&const.dv_{name} {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1 ]",
+            f"  let rs_ohm = const.rs_{name}",
+            "  echo \"rs_ohm = $&rs_ohm\"",
+        ]
+        if name == "neg_half":
             lines += [
-                f"  let z_{name} = v(in_{name})/i(vsense_{name})",
-                f"  let const.rs_{name} = abs(real(z_{name}))",
-                f"  let r_{name} = {factor:g}*const.rs_{name}",
-                f"  let follow_{name} = abs(real(z_{name})/(real(z_{name})+r_{name}))",
-                f"  let const.dv_{name} = {STEP_TARGET:g}/(abs(v(x{name}.c)/v(in_{name}))*follow_{name})",
-                f"  alter rsrc_{name} = $&r_{name}",
-                f"  alter @vstep_{name}[pulse] = [ 0 $&const.dv_{name} {STEP_AT:g} {EDGE:g} {EDGE:g} {STEP_LENGTH:g} 1 ]",
-                f"  let rs_ohm = const.rs_{name}",
-                "  echo \"rs_ohm = $&rs_ohm\"",
+                f"  let tau_us = imag(z_{name})/(2*pi*{PROBE_FREQUENCY:g}*real(z_{name}))*1e6",
+                "  echo \"tau_us = $&tau_us\"",
             ]
         lines += [
-            f"  let tau_us = imag(z_neg_half)/(2*pi*{PROBE_FREQUENCY:g}*real(z_neg_half))*1e6",
-            "  echo \"tau_us = $&tau_us\"",
+            f"  tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+            f"  wrdata {trace_name(name, ibias)} v(x{name}.c) v(vcm_{name})",
+        ]
+    lines += [".endc", ".end", ""]
+    return f"modes_{name}", "\n".join(lines)
+
+
+def trace_name(name, ibias):
+    return f"modes_{name}_{ibias}.txt"
+
+
+def servo_deck():
+    """The + to - to + run on the datasheet's servoed drive, for modes_bench.py."""
+    lines = searched("gyrator + to - to + on the servoed drive", "its own tables")
+    lines += switch_models()
+    lines += [f"vfrozen frozen 0 dc 0 pwl(0 0 {FREEZE_AT:g} 0 {FREEZE_AT + EDGE:g} 1)", ""]
+    lines += servo_rig()
+    lines += [".control", "set num_threads=1", "setplot const", *search_names(("servo",))]
+    for ibias in IBIAS_ENDS:
+        resistance, gain = SERVO[ibias]
+        lines += ["", f"* IBIAS {ibias}", "reset", f"echo \"ibias_ua = {ibias.rstrip('u')}\"", f"alter iib_servo dc = {ibias}"]
+        lines += open_search("servo", "rsrc_servo")
+        lines += [
             f"  alter @vgain_servo[pwl] = [ 0 0 {EDGE:g} {gain:g} ]",
             f"  alter rsrc_servo = {resistance:g}",
-            "  alter vsrc_servo dc = $&const.v1_pos_half",
             f"  tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
-            f"  wrdata modes_{ibias}.txt " + " ".join(MODES_COLUMNS),
             "  " + at("level_positive", "v(src_servo)", NEGATIVE_AT - 5e-6),
             "  " + at("level_negative", "v(src_servo)", POSITIVE_AT - 5e-6),
             "  " + at("held_c", "v(xservo.c)", POSITIVE_AT - 5e-6),
@@ -417,15 +453,14 @@ def modes_deck():
             *printed("return_mv", "(end_c-end_vcm)*1e3"),
         ]
     lines += [".endc", ".end", ""]
-    return "modes", "\n".join(lines)
+    return "modes_servo", "\n".join(lines)
 
 
 # DC POINT
 def dcpoint_deck():
     """Where c and in settle in positive mode, a deck of single ops for runs with mismatch.
 
-    Negative mode is left out: its search takes about twenty ops, each starting in gmin stepping, and
-    a sample would take minutes.
+    Negative mode is left out, because its search adds a transient and two ops to every sample.
     """
     lines = searched("gyrator dc point in positive mode, for runs with mismatch", "its own tables")
     lines += block("pos", "0", "in_pos")
@@ -448,7 +483,16 @@ def dcpoint_deck():
     return "dcpoint", "\n".join(lines)
 
 
-DECKS = (lambda: zin_deck(False), lambda: zin_deck(True), load_deck, modes_deck, dcpoint_deck)
+DECKS = (
+    lambda: zin_deck(False),
+    lambda: zin_deck(True),
+    *(lambda name=name, capacitance=capacitance: load_deck(name, capacitance) for name, capacitance in LOADS),
+    *(lambda entry=entry: stability_deck(*entry) for entry in STABILITY),
+    servo_deck,
+    dcpoint_deck,
+)
+LOAD_DECKS = tuple(f"load_{name}" for name, _ in LOADS)
+MODES_DECKS = tuple(f"modes_{name}" for name, _, _ in STABILITY) + ("modes_servo",)
 
 
 def write(decks, argv):

@@ -15,13 +15,21 @@ PERIOD = 1 / float(FREQUENCY)
 
 # DCRANGE
 BRACKET_RATIO = 0.5  # of ibias, about 3.7 times the 1 % point of a pair in weak inversion
-BISECTION_STEPS = 12
+SEARCH_STEPS = 12
+SETTLED = 1e-4  # |L/L0 - 1| this close to TARGET ends a search
+RESOLUTION = 2**-12  # of the first bracket, a width that ends a search too, that of 12 bisections
 SENSES = (("in", 1), ("out", -1))  # name of the figure, sign of the current into in
 
 # SWING
-START = 0.25e-3  # V, drive amplitude of the first transient
-GROWTH = math.sqrt(2)
-AMPLITUDES = 14  # transients per ibias end at most, up to 22.6 mV
+START = 0.25e-3  # V, drive amplitude of the reference transient
+PROBE = 2e-3  # V, the second transient, at the swing row's limit
+SMALLEST = START * math.sqrt(2)  # V, least amplitude searched
+LARGEST = START * math.sqrt(2) ** 13  # V, largest amplitude searched, 22.6 mV
+POWER = 2  # L moves with the square of the amplitude
+POWERS = (1, 4)  # a fitted power outside these is taken for noise
+AIM = 0.03  # share of TARGET by which a predicted amplitude aims past it, to the side not yet bracketed
+STRIDE = 4  # largest ratio between two amplitudes in a row
+TRANSIENTS = 8  # per ibias end at most, the reference included
 STEP = 20e-9  # 500 points a period
 SETTLE = 30e-6
 PERIODS = 3
@@ -63,43 +71,109 @@ def inductance(name, indent="  "):
 
 
 # DCRANGE
-def excess_at(current, indent):
-    """The ac run at a dc current into in, leaving |L/L0 - 1| - TARGET in const.excess."""
+def change_at(current, indent):
+    """The ac run at a dc current into in, leaving L/L0 - 1 in const.change and |L/L0 - 1| - TARGET in const.excess."""
     lines = [f"{indent}alter idc_pos dc = $&{current}"]
     lines += inductance("l_now", indent)
-    lines.append(f"{indent}let const.excess = abs(l_now/const.l_zero - 1) - {TARGET:g}")
+    lines += [
+        f"{indent}let const.change = l_now/const.l_zero - 1",
+        f"{indent}let const.excess = abs(const.change) - {TARGET:g}",
+    ]
     return lines
 
 
-def sense_search(sense, sign, high):
+def model_root(indent):
+    """Least root of |linear*I + quadratic*I^2| = TARGET inside the bracket into const.guess, or -1 where none is.
+
+    Both signs of the change are tried, because L can turn over past the 1 % point: at tt, 0.5 uA
+    into in leaves L negative.
+    """
+    lines = [f"{indent}let const.guess = -1"]
+    for target, sign in ((TARGET, "+"), (-TARGET, "-")):
+        lines += [
+            f"{indent}let const.discriminant = const.linear^2 {sign} {4 * TARGET:g}*const.quadratic",
+            f"{indent}if const.discriminant >= 0",
+        ]
+        for root in ("+", "-"):
+            lines += [
+                f"{indent}  let const.denominator = const.linear {root} sqrt(const.discriminant)",
+                f"{indent}  if const.denominator <> 0",
+                f"{indent}    let const.root = {2 * target:g}/const.denominator",
+                f"{indent}    if (const.root > const.low) and (const.root < const.high)",
+                f"{indent}      if (const.guess < 0) or (const.root < const.guess)",
+                f"{indent}        let const.guess = const.root",
+                f"{indent}      end",
+                f"{indent}    end",
+                f"{indent}  end",
+            ]
+        lines.append(f"{indent}end")
+    return lines
+
+
+def sense_search(sense, sign, high, steps=SEARCH_STEPS):
+    """Current between none and high at which |L/L0 - 1| = TARGET.
+
+    Each step takes the root of a quadratic in the current through no current and the last two points.
+    Bisection takes over where that root is outside the bracket or its step is more than half the step
+    before the last, as in Brent's method.
+    """
     sign = "-" if sign < 0 else ""
     lines = [
         f"  * CURRENT {sense.upper()}",
         "  let const.low = 0",
-        f"  let const.excess_low = -{TARGET:g}",
         f"  let const.high = {high:g}",
         f"  let const.drive = {sign}const.high",
     ]
-    lines += excess_at("const.drive", "  ")
+    lines += change_at("const.drive", "  ")
     lines += [
-        "  let const.excess_high = const.excess",
-        "  if const.excess_high > 0",
-        f"    repeat {BISECTION_STEPS}",
-        "      let const.middle = (const.low + const.high)/2",
+        "  if const.excess > 0",
+        f"    let const.guess = const.high*sqrt({TARGET:g}/abs(const.change))",
+        "    let const.point_last = const.high",
+        "    let const.change_last = const.change",
+        f"    let const.step_last = {2 * high:g}",
+        f"    let const.step_before = {2 * high:g}",
+        "    let const.count = 0",
+        "    let const.settled = 0",
+        f"    while (const.count < {steps}) and (const.settled = 0)",
+        "      let const.middle = const.guess",
+        "      if (const.guess < 0) or (abs(const.guess - const.point_last) > const.step_before/2)",
+        "        let const.middle = (const.low + const.high)/2",
+        "      end",
+        "      let const.step_before = const.step_last",
+        "      let const.step_last = abs(const.middle - const.point_last)",
         f"      let const.drive = {sign}const.middle",
     ]
-    lines += excess_at("const.drive", "      ")
+    lines += change_at("const.drive", "      ")
     lines += [
         "      if const.excess > 0",
         "        let const.high = const.middle",
-        "        let const.excess_high = const.excess",
         "      else",
         "        let const.low = const.middle",
-        "        let const.excess_low = const.excess",
         "      end",
+        "",
+        "      * refit",
+        "      let determinant = const.point_last*const.middle*(const.middle - const.point_last)",
+        "      let const.linear = (const.change_last*const.middle^2 - const.change*const.point_last^2)/determinant",
+        "      let const.quadratic = (const.point_last*const.change - const.middle*const.change_last)/determinant",
+        "      let const.point_last = const.middle",
+        "      let const.change_last = const.change",
+    ]
+    lines += model_root("      ")
+    lines += [
+        f"      if (abs(const.excess) < {SETTLED:g}) or (const.high - const.low < {RESOLUTION * high:g})",
+        "        let const.settled = 1",
+        "      end",
+        "      let const.count = const.count + 1",
         "    end",
-        "    let found = (const.low - const.excess_low*(const.high - const.low)/(const.excess_high - const.excess_low))*1e6",
-        f"    echo \"dc_{sense}_ua = $&found\"",
+        "    if const.settled = 1",
+        "      let found = const.point_last*1e6",
+        "      if const.guess > 0",
+        "        let found = const.guess*1e6",
+        "      end",
+        f"      echo \"dc_{sense}_ua = $&found\"",
+        "    else",
+        f"      echo \"dc_{sense}_ua not found, not settled in {steps} steps\"",
+        "    end",
         "  else",
         f"    echo \"dc_{sense}_ua not found, L within {TARGET * 100:g} % up to {high * 1e6:g} uA\"",
         "  end",
@@ -107,7 +181,7 @@ def sense_search(sense, sign, high):
     return lines
 
 
-def dcrange_deck():
+def dcrange_deck(steps=SEARCH_STEPS):
     lines = header("gyrator in positive mode, dc current into in for a 1 % change of L at 100 kHz")
     lines += positive_block(["vdrive_pos drive_pos 0 dc 0 ac 1"])
     lines += ["idc_pos 0 in_pos dc 0", ""]
@@ -117,7 +191,9 @@ def dcrange_deck():
         "set num_threads=1",
         "setplot const",
         *(f"let {name} = 0" for name in (
-            "l_zero", "low", "high", "middle", "drive", "excess", "excess_low", "excess_high",
+            "l_zero", "low", "high", "middle", "drive", "change", "excess", "point_last", "change_last",
+            "linear", "quadratic", "discriminant", "denominator", "root", "guess", "step_last", "step_before",
+            "count", "settled",
         )),
     ]
     for ibias in IBIAS_ENDS:
@@ -136,7 +212,7 @@ def dcrange_deck():
             "  echo \"L without dc current $&l_mh mH\"",
         ]
         for sense, sign in SENSES:
-            lines += sense_search(sense, sign, high)
+            lines += sense_search(sense, sign, high, steps)
     lines += [".endc", ".end", ""]
     return "dcrange", "\n".join(lines)
 
@@ -166,7 +242,52 @@ def fundamental():
     return lines
 
 
-def swing_deck():
+def next_amplitude(indent):
+    """Drive that the power law through the last two points puts at TARGET·(1 ± AIM), within STRIDE and the range."""
+    return [
+        f"{indent}let ratio = {STRIDE}",
+        f"{indent}if deviation > 0",
+        f"{indent}  let power = {POWER}",
+        f"{indent}  if (const.count > 1) and (const.deviation_last > 0)",
+        f"{indent}    let spread = ln(amplitude/const.amplitude_last)",
+        f"{indent}    if abs(spread) > 1e-3",  # two equal amplitudes would divide by zero
+        f"{indent}      let power = ln(deviation/const.deviation_last)/spread",
+        f"{indent}    end",
+        f"{indent}  end",
+        f"{indent}  if (power < {POWERS[0]}) or (power > {POWERS[1]})",
+        f"{indent}    let power = {POWER}",
+        f"{indent}  end",
+        f"{indent}  let aim = {TARGET * (1 + AIM):g}",
+        f"{indent}  if const.above > 0",
+        f"{indent}    let aim = {TARGET * (1 - AIM):g}",
+        f"{indent}  end",
+        f"{indent}  let ratio = exp(ln(aim/deviation)/power)",
+        f"{indent}end",
+        f"{indent}if ratio > {STRIDE}",
+        f"{indent}  let ratio = {STRIDE}",
+        f"{indent}end",
+        f"{indent}if ratio < {1 / STRIDE:g}",
+        f"{indent}  let ratio = {1 / STRIDE:g}",
+        f"{indent}end",
+        "",
+        f"{indent}* ends of the range",
+        f"{indent}if (ratio > 1) and (const.drive >= {LARGEST:.6g})",
+        f"{indent}  let const.state = 2",
+        f"{indent}end",
+        f"{indent}if (ratio < 1) and (const.drive <= {SMALLEST:.6g})",
+        f"{indent}  let const.state = 3",
+        f"{indent}end",
+        f"{indent}let const.drive = const.drive*ratio",
+        f"{indent}if const.drive > {LARGEST:.6g}",
+        f"{indent}  let const.drive = {LARGEST:.6g}",
+        f"{indent}end",
+        f"{indent}if const.drive < {SMALLEST:.6g}",
+        f"{indent}  let const.drive = {SMALLEST:.6g}",
+        f"{indent}end",
+    ]
+
+
+def swing_deck(transients=TRANSIENTS):
     lines = header("gyrator in positive mode, input amplitude at 100 kHz for a 1 % change of L")
     lines += positive_block([
         f"vdrive_pos drive_pos start_pos sin(0 {START:g} {FREQUENCY} 0 0 90)",
@@ -188,7 +309,10 @@ def swing_deck():
         "set num_threads=1",
         "save v(in_pos) i(vsense_pos)",
         "setplot const",
-        *(f"let {name} = 0" for name in ("drive", "count", "done", "l_reference", "amplitude_last", "deviation_last")),
+        *(f"let {name} = 0" for name in (
+            "drive", "count", "state", "l_reference", "amplitude_last", "deviation_last",
+            "below", "above", "deviation_below", "deviation_above",
+        )),
     ]
     for ibias in IBIAS_ENDS:
         lines += [
@@ -198,10 +322,9 @@ def swing_deck():
             f"echo \"ibias_ua = {microamperes(ibias):g}\"",
             f"let const.drive = {START:g}",
             "let const.count = 0",
-            "let const.done = 0",
-            "let const.amplitude_last = 0",
-            "let const.deviation_last = 0",
-            f"while (const.count < {AMPLITUDES}) and (const.done = 0)",
+            "let const.state = 0",  # 1 bracketed, 2 and 3 past the top and the bottom of the range
+            *(f"let const.{name} = 0" for name in ("below", "above", "deviation_below", "deviation_above")),
+            f"while (const.count < {transients}) and (const.state = 0)",
             f"  alter @vdrive_pos[sin] = [ 0 $&const.drive {FREQUENCY} 0 0 90 ]",
             f"  alter @vstart_pos[pulse] = [ -$&const.drive 0 0 {EDGE} {EDGE} 1 2 ]",
             f"  tran {STEP:g} {stop:g} {SETTLE:g} {STEP:g}",
@@ -210,26 +333,46 @@ def swing_deck():
         lines += [
             "  if const.count = 0",
             "    let const.l_reference = l_now",
+            f"    let const.drive = {PROBE:g}",
             "  else",
+            "    * bracket",
             "    let deviation = abs(l_now/const.l_reference - 1)",
-            f"    if deviation >= {TARGET:g}",
-            "      let const.done = 1",
-            "      if const.deviation_last > 0",
-            "        let slope = ln(amplitude/const.amplitude_last)/ln(deviation/const.deviation_last)",
-            f"        let swing = const.amplitude_last*exp(slope*ln({TARGET:g}/const.deviation_last))*1e3",
-            "        echo \"swing_mv = $&swing\"",
-            "      else",
-            f"        echo \"swing_mv not found, L moved by {TARGET * 100:g} % at the second amplitude\"",
+            f"    if deviation < {TARGET:g}",
+            "      if (deviation > 0) and (amplitude > const.below)",
+            "        let const.below = amplitude",
+            "        let const.deviation_below = deviation",
+            "      end",
+            "    else",
+            "      if (const.above = 0) or (amplitude < const.above)",
+            "        let const.above = amplitude",
+            "        let const.deviation_above = deviation",
             "      end",
             "    end",
+            "    if (const.below > 0) and (const.above > 0)",
+            "      let const.state = 1",
+            "    else",
+        ]
+        lines += next_amplitude("      ")
+        lines += [
+            "    end",
+            "    let const.amplitude_last = amplitude",
             "    let const.deviation_last = deviation",
             "  end",
-            "  let const.amplitude_last = amplitude",
-            f"  let const.drive = const.drive*{GROWTH:.8f}",
             "  let const.count = const.count + 1",
             "end",
-            "if const.done = 0",
-            f"  echo \"swing_mv not found, L within {TARGET * 100:g} % up to the last amplitude\"",
+            "if const.state = 1",
+            "  let slope = ln(const.above/const.below)/ln(const.deviation_above/const.deviation_below)",
+            f"  let swing = const.below*exp(slope*ln({TARGET:g}/const.deviation_below))*1e3",
+            "  echo \"swing_mv = $&swing\"",
+            "end",
+            "if const.state = 0",
+            f"  echo \"swing_mv not found, 1 % not bracketed in {transients} transients\"",
+            "end",
+            "if const.state = 2",
+            f"  echo \"swing_mv not found, L within {TARGET * 100:g} % up to {LARGEST * 1e3:.3g} mV\"",
+            "end",
+            "if const.state = 3",
+            f"  echo \"swing_mv not found, L moved by {TARGET * 100:g} % at {SMALLEST * 1e3:.3g} mV\"",
             "end",
         ]
     lines += [".endc", ".end", ""]

@@ -194,4 +194,4 @@ Limits of these figures
 
 - The block is not laid out, and no figure is taken after extraction.
 - The simulator keeps the body of a res_xhigh_po bar at its 27 °C value, so only the rows marked "full drift" see the temperature coefficient of RD and Rz. Rs and C·RD at the full drift come from the sizing, not from a bench.
-- Negative mode was run with mismatch only through the planted offsets above, and the 300-sample run covers positive mode only, because the negative-mode search takes about twenty ops a sample.
+- Negative mode was run with mismatch only through the planted offsets above, and the 300-sample run covers positive mode only. A negative-mode sample needs the search transient and two ops, and no such run has been made.

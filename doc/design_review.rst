@@ -168,8 +168,8 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
    * - C3
      - The secant search of the `zin` bench found false roots with a 3.6 mV offset planted in OTA1's reference: `c` 491 mV from `vcm` with Q 21.9 printed, or a source driven to −172 V.
      - medium
-     - The search brackets the root by bisection before a few secant steps, so it never leaves the region where the OTAs are linear, and a secant step that leaves the last bracket is refused. It now brackets within 30 mV of `vcm1`, where OTA1 senses `in`, with 14 bisection steps and 2 secant steps. The deck prints `settled_mv`, `c` against OTA2's reference, in both modes.
-     - The own row `zin_settled` (within ±2 mV) at every corner. The `modes` bench with ±5 mV planted at OTA1's input at tt found the DC point of every block in both modes (own runs outside the repository). A DC sweep in place of the bisection was tried and dropped, because under the kit's ngspice settings every point of the sweep fell back to gmin stepping.
+     - The search first bracketed the root by bisection before a few secant steps. Since the runtime repair a bench-side servo finds the level instead: a transient of 630 µs in which the source level, from `vcm1`, integrates the current into `in` with the sign of the mode. With a stiff source the loop has one stable point, so the servo cannot settle on a false root, and an op at the level reached must leave at most 10 nA flowing with the level within 30 mV of `vcm1`, or the run ends before the point's figures are printed. The deck prints `settled_mv`, `c` against OTA2's reference, in both modes.
+     - The own row `zin_settled` (within ±2 mV) at every corner. With the bisection, the `modes` bench with ±5 mV planted at OTA1's input at tt found the DC point of every block in both modes. With the servo, the `zin` deck with ±5 mV planted in series with OTA1's input found it at ss_cold and ff_hot at every `ibias` point (both own runs outside the repository). `tests/test_subruns.py` runs the search on a stand-in block: a target out of reach and a servo too slow to settle in its transient each end the run with no figure. A DC sweep in place of the bisection was tried twice and dropped, because under the kit's ngspice settings every point of the sweep falls back to gmin stepping.
    * - C4
      - `vcm2` against `vcm` has σ of 7.8 mV over 15 seeds, and `c` follows `vcm2`. At ff 125 °C 1.62 V and 2.67 µA a 3σ shift of `c` takes the headroom of `fold_out` from 80 mV to about 56 mV.
      - low

@@ -74,13 +74,13 @@ Benches
 
 The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py` (`make decks`). Each block in a deck has its own VDD source and its own `ibias` supply, so `itotal_ua` is the VDD current plus the `ibias` current, each counted once.
 
-- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is searched on the operating point so that no DC current flows into `in`: 14 bisection steps within 30 mV of `vcm1`, where OTA1 senses `in`, then 2 secant steps that must stay inside the last bracket. The search needs no sign and only the block's pins. Every op starts in gmin stepping (`noopiter`), because under the kit's ngspice settings a plain Newton start of the block ended there in every op seen, and once threw the res_xhigh_po body expressions out of range. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
+- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found so that no DC current flows into `in`. The level is `vcm1`, where OTA1 senses `in`, plus the output of a bench-side servo that integrates the current into `in` with the sign of the mode, as the datasheet's drive does without its source resistor. A transient of 630 µs (20 C·RD at ss_cold) lets it settle at four times the datasheet's gain, which slews through 5 mV of OTA1 offset in time, and an op at the level reached checks it. A level more than 30 mV from `vcm1`, or more than 10 nA left flowing, ends the run before the figures of that point are printed, so every row of the deck fails there. Every op starts in gmin stepping (`noopiter`), because under the kit's ngspice settings a plain Newton start of the block ended there in every op seen, and once threw the res_xhigh_po body expressions out of range. Every point of a DC sweep starts in gmin stepping too, so the transient is cheaper than any search by ops or sweeps. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
-- `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Trapezoidal integration keeps numerical damping out.
-- `modes` holds four blocks at each `ibias` end. Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. The resistors stay at 1 mΩ through the search and the ac run, because ngspice takes the switch that shorts them until the tran as open in an ac run. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `benches/modes_post.py` reads `c` 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. The deck prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
-- `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out, because its search takes about twenty ops a sample. No row reads it, so only `signoff sim` runs it.
-- `dcrange` drives positive mode as `zin` does and adds a DC current source into `in`. At each `ibias` end it bisects in 12 steps, from zero to half of `ibias`, for the current into `in` and separately for the current out of `in` at which L at 100 kHz has moved by 1 %, and prints `dc_in_ua` and `dc_out_ua`. A bracket that does not hold the 1 % point prints a line without a figure.
-- `swing` drives positive mode through the same 1 µF with a 100 kHz cosine whose amplitude starts at 0.25 mV and grows by √2 per transient, at most 14 times. L is taken from the fundamentals of v(in) and of the current into `in` over three periods after 30 µs, and `swing_mv` is the amplitude of v(in) at which L has moved by 1 %, interpolated log-log. A pulse in series with the drive cancels the cosine in the operating point, because the coupling capacitor would otherwise keep the peak as an offset, which the inductor turns into a DC current that saturates OTA2.
+- `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Each load is a block in an ngspice run of its own (`benches/load_bench.py` runs the decks `load_open`, `load_c10p` and `load_c100p`), and its largest time step is 20 ns times the square root of the capacitance on `in` over the pin's own 2 pF, so each run keeps about 50 points in a period of its ringing. Trapezoidal integration keeps numerical damping out.
+- `modes` runs four blocks at each `ibias` end, each in an ngspice run of its own (`benches/modes_bench.py` runs the decks `modes_pos_half`, `modes_neg_half`, `modes_neg_double` and `modes_servo` and judges their traces). Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. The resistors stay at 1 mΩ through the search and the ac run, because ngspice takes the switch that shorts them until the tran as open in an ac run. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `c` is read 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, from the DC point that positive mode sets behind 1 TΩ, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. It prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
+- `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out, because its search takes a transient and two ops a sample. No row reads it, so only `signoff sim` runs it.
+- `dcrange` drives positive mode as `zin` does and adds a DC current source into `in`. At each `ibias` end it searches, from zero to half of `ibias`, for the current into `in` and separately for the current out of `in` at which L at 100 kHz has moved by 1 %, and prints `dc_in_ua` and `dc_out_ua`. Each step takes the root of a quadratic in the current through zero and the last two points, of either sign, because past the 1 % point L can turn over (at tt, 0.5 µA into `in` leaves it negative). Bisection takes over where that root leaves the bracket or its step is more than half the step before the last. A search ends once |L/L0 − 1| is within 1e-4 of 1 %, or at the width of 12 bisections; at every lock corner that takes 4 ac runs a sense, the one at the end of the bracket included. A bracket that does not hold the 1 % point, or a search that has not ended after 12 steps, prints a line without a figure.
+- `swing` drives positive mode through the same 1 µF with a 100 kHz cosine. L is taken from the fundamentals of v(in) and of the current into `in` over three periods after 30 µs. A transient at 0.25 mV gives the reference, one at 2 mV a first point, and each further amplitude is the one that the power law through the last two points (the square law after the first) puts 3 % past 1 % on the side not yet bracketed, at most 4 times the last and within 0.35 to 22.6 mV. `swing_mv` is the amplitude of v(in) at which L has moved by 1 %, interpolated log-log between the closest points either side. That takes 3 transients at every lock corner; a search that has not bracketed 1 % after 8, or that needs an amplitude outside the range, prints a line without a figure. A pulse in series with the drive cancels the cosine in the operating point, because the coupling capacitor would otherwise keep the peak as an offset, which the inductor turns into a DC current that saturates OTA2.
 - `dcrange` and `swing` run with `reltol=1e-5`, because the default leaves `c` 0.5 mV off its DC point and the transient turns that into enough DC current to move L by about 1 %. They also run with `noopiter`, because a plain Newton start at ff_hot can throw the body expressions of res_xhigh_po out of range, which ngspice reports as an error.
 
 Results on the schematic
@@ -212,5 +212,5 @@ Known weaknesses
 - `q_modes` reaches 1.055 at ff_hot and 1.082 at ff 125 °C 1.98 V with high passives, because `cin` adds to L in positive mode and takes from it in negative mode.
 - `in` carries the offset between the two reference buffers (σ 8.3 mV over 300 samples at tt). The headroom table holds the OTA outputs at `vcm` and is not run with `in` displaced by it (review finding D6).
 - 71 nA of DC current into `in` at 1 µA moves L by 1 %, so the bandpass modulator must keep DC out of `in`.
-- Negative mode was run with mismatch only through offsets planted at OTA1, because its search takes about twenty ops a sample.
+- Negative mode was run with mismatch only through offsets planted at OTA1. A sample of it needs the search transient and two ops, and no such run has been made.
 - The `zin` bench at the crossings of the lock corners, and once with a transistor source on `ibias`, is described in the note Crossings of the lock corners.

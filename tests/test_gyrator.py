@@ -12,6 +12,9 @@ from blocks.gyrator.sizing.reference import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import gyrator_decks as decks  # noqa: E402
 NETLIST = ROOT / "netlists" / "gyrator.spice"
 OWN_CELLS = {"ota", "bias", "buffer_vcm", "buffer_vrd", "gyrator"}
 KIT_DEVICES = {
@@ -23,8 +26,10 @@ KIT_DEVICES = {
 # DECKS
 def test_committed_decks_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(BENCHES / "gyrator_decks.py"), str(tmp_path)], check=True)
-    for name in ("zin", "zin_tc", "load", "modes", "dcpoint"):
+    names = ("zin", "zin_tc", "dcpoint", *decks.LOAD_DECKS, *decks.MODES_DECKS)
+    for name in names:
         assert (tmp_path / f"{name}.sp").read_text() == (BENCHES / f"{name}.sp").read_text(), f"rerun benches/gyrator_decks.py for {name}"
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{name}.sp" for name in names)
 
 
 def test_zin_feeds_each_block_from_its_own_supplies():
@@ -35,8 +40,9 @@ def test_zin_feeds_each_block_from_its_own_supplies():
         assert f"vmode_{side} mode_{side} 0 {mode}" in text
         assert f"(-i(vdd_{side})-i(vib_{side}))*1e6" in text
     assert "ccouple_pos drive_pos coupled_pos 1u" in text
-    assert re.search(r"repeat \d+\n    if \(abs\(const\.i1_neg\)", text), "the source search must be limited by a count"
-    assert "while" not in text
+    assert text.count(f"tran 1e-06 {decks.SEARCH_LENGTH:g} ") == len(decks.IBIAS), "one servo transient of fixed length a point"
+    assert text.count("quit 1") == len(decks.IBIAS), "a search that does not settle ends the run"
+    assert "bintegrate_neg 0 search_neg i = 1*" in text, "the servo sign of negative mode"
 
 
 def correction(temp, rsheet):
@@ -65,12 +71,17 @@ def test_zin_tc_replica_is_rd_bar_for_bar():
     assert [float(length) for length in bars] == [rd.unit.l] * rd.count
 
 
-def test_load_kicks_scale_with_the_load():
-    text = (BENCHES / "load.sp").read_text()
-    kicks = dict(re.findall(r"^ikick_(\w+) 0 in_\w+ dc 0 pulse\(0 (\S+) ", text, re.MULTILINE))
-    assert float(kicks["c100p"]) > float(kicks["c10p"]) > float(kicks["open"]) > 0
-    assert text.count('echo "kick_left = ') == 6
-    assert "cload_open" not in text
+def test_load_kicks_and_steps_scale_with_the_load():
+    texts = {name: (BENCHES / f"load_{name}.sp").read_text() for name, _ in decks.LOADS}
+    kicks = {name: float(re.search(r"^ikick_\w+ 0 in_\w+ dc 0 pulse\(0 (\S+) ", text, re.MULTILINE).group(1)) for name, text in texts.items()}
+    steps = {name: [float(step) for step in re.findall(r"^tran (\S+) ", text, re.MULTILINE)] for name, text in texts.items()}
+    assert kicks["c100p"] > kicks["c10p"] > kicks["open"] > 0
+    assert steps["open"] == [decks.STEP] * 2
+    assert steps["c100p"][0] == pytest.approx(decks.STEP * math.sqrt(51), rel=1e-3)
+    for text in texts.values():
+        assert text.count('echo "kick_left = ') == 2
+        assert text.count(" gyrator\n") == 1, "one block a run"
+    assert "cload_open" not in texts["open"]
 
 
 # NETLIST

@@ -17,6 +17,10 @@ from blocks.gyrator.sizing.kit import lock_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import range_decks  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 DCRANGE_CASE = CASES / "dcrange_tt_log.txt"
 SWING_CASE = CASES / "swing_tt_log.txt"
@@ -187,3 +191,108 @@ def test_swing_start_pulse_cancels_the_drive_in_the_operating_point():
     start = re.search(r"^vstart_pos start_pos 0 pulse\(-(\S+) 0 ", text, re.MULTILINE)
     assert drive and start and drive.group(1) == start.group(1)
     assert "alter @vstart_pos[pulse] = [ -$&const.drive " in text
+
+
+# SEARCHES ON A STAND-IN
+# OTA1 a plain transconductance, OTA2 a tanh of Imax, so L rises as 1/sech^2 with a dc current and
+# with the describing function of the tanh with an amplitude, both 1 % at known points.
+GM = 10e-6
+CAPACITANCE = 2e-12
+LEAK = 10e6  # ohm across C, a finite Q that lets the coupling capacitor settle
+FOUND_IMAX = 2e-6  # 1 % at 0.2 uA and at about 5 mV, inside both searches
+WIDE_IMAX = 20e-6  # 1 % past both brackets and past the largest amplitude searched
+NARROW_IMAX = 0.04e-6  # 1 % below the least amplitude searched
+
+
+def stand_in(imax):
+    return [
+        ".param vdd=1.8",
+        ".subckt gyrator in ibias mode vcm vdd vss",
+        "rbias ibias vss 1meg",
+        "rvcm vcm vss 1meg",
+        f"gsense vss c in vss {GM:g}",
+        f"ccap c vss {CAPACITANCE:g}",
+        f"rleak c vss {LEAK:g}",
+        f"bsteer in vss i = {imax:g}*tanh(v(c)*{GM:g}/{imax:g})",
+        ".ends",
+    ]
+
+
+def run_stand_in(tmp_path, deck, imax):
+    name, text = deck
+    lines = text.splitlines()
+    path = tmp_path / f"{name}.sp"
+    path.write_text("\n".join([lines[0], *stand_in(imax), *lines[1:]]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = tmp_path / f"{name}.log"
+    log.write_text(result.stdout)
+    return log, result.stdout
+
+
+def swing_of_the_stand_in(imax):
+    """Amplitude at in for which the describing function of the tanh falls to 1/1.01."""
+    angle = np.linspace(0, 2 * np.pi, 4000, endpoint=False)
+
+    def gain(amplitude):
+        return 2 * np.mean(np.tanh(amplitude * np.sin(angle)) * np.sin(angle)) / amplitude
+
+    low, high = 1e-3, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gain(middle) > 1 / (1 + ranges.TARGET) else (low, middle)
+    to_c = GM / abs(2j * math.pi * 100e3 * CAPACITANCE + 1 / LEAK)
+    return low * imax / GM / to_c
+
+
+@pytest.mark.simulation
+def test_dcrange_settles_in_three_steps_on_the_tanh(tmp_path):
+    log, _ = run_stand_in(tmp_path, range_decks.dcrange_deck(steps=3), FOUND_IMAX)
+    expected = ranges.STEERING * FOUND_IMAX * 1e6
+    for point in ranges.bench_points(log, ranges.DCRANGE_FIGURES):
+        assert point["dc_in_ua"] == pytest.approx(expected, rel=1e-3)
+        assert point["dc_out_ua"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.simulation
+def test_dcrange_search_that_does_not_settle_prints_no_figure(tmp_path):
+    log, text = run_stand_in(tmp_path, range_decks.dcrange_deck(steps=1), FOUND_IMAX)
+    assert text.count("not settled in 1 steps") == 4
+    assert not re.search(r"^dc_\w+ = ", text, re.MULTILINE)
+    with pytest.raises(MeasurementError):
+        ranges.bench_points(log, ranges.DCRANGE_FIGURES)
+
+
+@pytest.mark.simulation
+def test_dcrange_without_the_point_in_the_bracket_prints_no_figure(tmp_path):
+    _, text = run_stand_in(tmp_path, range_decks.dcrange_deck(), WIDE_IMAX)
+    assert text.count("not found, L within 1 % up to 0.5 uA") == 2
+    assert text.count("not found, L within 1 % up to 1.335 uA") == 2
+    assert not re.search(r"^dc_\w+ = ", text, re.MULTILINE)
+
+
+@pytest.mark.simulation
+def test_swing_brackets_in_three_transients_on_the_tanh(tmp_path):
+    log, text = run_stand_in(tmp_path, range_decks.swing_deck(transients=3), FOUND_IMAX)
+    expected = swing_of_the_stand_in(FOUND_IMAX) * 1e3
+    for point in ranges.bench_points(log, ranges.SWING_FIGURES):
+        assert point["swing_mv"] == pytest.approx(expected, rel=0.02)
+    assert "transient 3" not in text
+
+
+@pytest.mark.simulation
+def test_swing_search_that_does_not_bracket_prints_no_figure(tmp_path):
+    _, text = run_stand_in(tmp_path, range_decks.swing_deck(transients=2), FOUND_IMAX)
+    assert text.count("swing_mv not found, 1 % not bracketed in 2 transients") == 2
+    assert "swing_mv = " not in text
+
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("imax, line", [
+    (WIDE_IMAX, "swing_mv not found, L within 1 % up to 22.6 mV"),
+    (NARROW_IMAX, "swing_mv not found, L moved by 1 % at 0.354 mV"),
+])
+def test_swing_past_an_end_of_the_searched_range_prints_no_figure(tmp_path, imax, line):
+    _, text = run_stand_in(tmp_path, range_decks.swing_deck(), imax)
+    assert text.count(line) == 2
+    assert "swing_mv = " not in text

@@ -14,7 +14,7 @@ from blocks.gyrator.sizing.verdict import Outcome, least
 from jerboa.spice import NUMBER
 
 ZIN_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "zin" / "tt" / "run.log"
-MODES_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "modes" / "tt" / "run.log"
+MODES_LOG = ROOT / "build" / "signoff" / "gyrator" / "spec" / "modes" / "tt" / "command.log"  # a command bench
 SIGNOFF_REPORT = ROOT / "build" / "signoff" / "gyrator" / "report.json"
 GYRATOR_NETLIST = "gyrator.spice"
 

@@ -1,4 +1,4 @@
-"""Reads the step runs of the modes bench and prints stable: python3 benches/modes_post.py (in $SIGNOFF_DIR)."""
+"""The modes bench: runs its step and servo decks one block at a time and prints their figures and stable."""
 
 import math
 import os
@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gyrator_decks as decks  # noqa: E402
+import subruns  # noqa: E402
 
 RETURN_MAX = 10e-3  # V, c against its operating point after the step
 EXCURSION_MIN = 2 * RETURN_MAX  # V, a step that moves c less proves no return
@@ -117,9 +118,9 @@ def stable(steps):
     return int(held and by_name["neg_double"].departed)
 
 
-def figures(path):
-    columns = read_traces(path)
-    steps = [step(columns, name) for name, _, _ in decks.STABILITY]
+def figures(traces):
+    """stable and the figures of each step run, from the trace file of each run by name."""
+    steps = [step(read_traces(traces[name]), name) for name, _, _ in decks.STABILITY]
     lines = [f"stable = {stable(steps)}"]
     for item in steps:
         lines.append(f"step_{item.name}_mv = {item.excursion * 1e3:.4g}")
@@ -128,13 +129,39 @@ def figures(path):
     return lines
 
 
+# FIGURES OF THE RUNS
+def only(point, name, run):
+    values = point.get(name, [])
+    if len(values) != 1:
+        raise subruns.RunError(f"{run}: {name} printed {len(values)} times at one ibias end")
+    return values[0]
+
+
+def report(runs):
+    """The figures of every run by ibias end, in the order the sizing reads them."""
+    points = {}
+    for name, run in runs.items():
+        points[name] = run.points("ibias_ua")
+        if len(points[name]) != len(decks.IBIAS_ENDS):
+            raise subruns.RunError(f"{name}: {len(points[name])} ibias ends, expected {len(decks.IBIAS_ENDS)}")
+    lines = []
+    for index, ibias in enumerate(decks.IBIAS_ENDS):
+        lines.append(f"ibias_ua = {ibias.rstrip('u')}")
+        for name, _, _ in decks.STABILITY:
+            lines.append(f"rs_ohm = {only(points[f'modes_{name}'][index], 'rs_ohm', name):.6g}")
+        lines.append(f"tau_us = {only(points['modes_neg_half'][index], 'tau_us', 'neg_half'):.6g}")
+        for figure in ("servo_mv", "held_mv", "return_mv"):
+            lines.append(f"{figure} = {only(points['modes_servo'][index], figure, 'servo'):.6g}")
+        traces = {name: runs[f"modes_{name}"].folder / decks.trace_name(name, ibias) for name, _, _ in decks.STABILITY}
+        lines += figures(traces)
+    return lines
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        for ibias in decks.IBIAS_ENDS:
-            print("\n".join(figures(folder / f"modes_{ibias}.txt")))
-    except TraceError as error:
-        print(f"modes_post: {error}", file=sys.stderr)
+        print("\n".join(report(subruns.run_all(decks.MODES_DECKS))))
+    except (TraceError, subruns.RunError) as error:
+        print(f"modes_bench: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -22,7 +22,7 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `jerboa/` | design rules (`tech.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
 | `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells |
 | `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
-| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `load.sp`, `modes.sp` and `dcpoint.sp` are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `modes_post.py` reads the step runs of `modes` |
+| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `dcpoint.sp` and the decks of `load` (`load_*.sp`) and `modes` (`modes_*.sp`) are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `load_bench.py` and `modes_bench.py` are the commands of those two benches, which run one block per ngspice run through `subruns.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and is run only through `signoff sim`, never by `make` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the gyrator note and datasheet, sizing report, the design review table and the crossings note |
