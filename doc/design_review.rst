@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16. The gyrator schematic had a review of its own (C1 to C5), and so had its mode changes (D1 to D7) and the replica bias of the `ota` and `bias` cells (B1 to B5, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
+The plan of the grounded inductor had three reviews, the first with findings R1 to R12, the second with cases 1 to 5 and the third with R13 to R16. The gyrator schematic had a review of its own (C1 to C5), and so had its mode changes (D1 to D7), the replica bias of the `ota` and `bias` cells (B1 to B5) and the plan for the whole-block layout and the runtime budget (L1 to L8, last section). The first table keeps each finding with its severity, what the project did about it, and the test or run that covers it now. A finding whose cover belongs to a later part stays open and names that part. The parts follow the delivery order of the plan: part 1 is the `ota` cell, part 2 the gyrator at schematic level (the loop and its Zin rows first, the mode changes as part 2b), part 3 the capacitor and resistor arrays, part 4 the laid-out gyrator and part 5 the crossings and datasheet.
 
 First review (R1 to R12)
 ------------------------
@@ -283,3 +283,59 @@ Cases that held in the reviewer's runs:
 * The `vbn` loop, broken at the `rsink` gates with its load kept, crosses unity gain at 0.51 MHz to 1.16 MHz with about 85° of phase margin at all fourteen points.
 * The ac transconductance lags by 8.73 mrad (1.98 V) and 8.83 mrad (1.62 V) at 125 °C and 1 µA, without the switch and the `vcm` buffer.
 * `rpair` loads `vcm` with 0.015 pF to 0.021 pF.
+
+Review of the layout and runtime plan (L1 to L8)
+------------------------------------------------
+
+The plan for the whole-block layout and the runtime budget was read by one reviewer who had no part in it, and L3 came from a run that placed the extracted `ota` and `bias` in the schematic gyrator. The runtime repair took L1, L2, L4 and L6. The others belong to the step that sizes the loop on the extracted transconductor (L3, L5) and to the top cell (L7, L8), and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - L1
+     - `c_error` renamed OTA2's sensing input and added an ideal 0.5 V source in the netlist generator. Once the gyrator is laid out its benches simulate the extraction, which the patch does not change, so the fault would no longer be caught.
+     - high
+     - The patch now moves OTA2's reference gate from `vcm` to the divider tap one bar above `vdiv` in the device table, which the netlist draws now and the gyrator layout will draw, and the fault is built with `make netlists layouts`. It has no ideal element.
+     - The sign-off's `faults`: `c_error` fails the own row `mode_return_tt`, with `return_mv` of 70.9 mV at 1 µA and −1564 mV at 2.67 µA at tt (`signoff run signoff/gyrator.toml --only faults`, doc/runtime.rst).
+   * - L2
+     - The faults stage lasts as long as its slowest fault on one core, and `c_error` ran `modes` at five corners, about 2 600 s of one core.
+     - high
+     - `c_error` fails the own row `mode_return_tt`, `modes.return_mv` at tt alone with its reason, while the locked `mode_return` row keeps every corner in the spec stage. `modes` runs one block per ngspice run and costs about 70 s of CPU a corner. `pair_half_fingers` stays on the locked offset row.
+     - The lane of each fault in doc/runtime.rst, from the clean-clone run under `taskset -c 0,1`.
+   * - L3
+     - The extracted `ota` cuts the open pin's margin (first negative Re(Zin) over the self-resonance, 1.2 to 1.4 at ff_hot against 1.5), and no row measures it.
+     - high
+     - Open: the loop is sized on the extracted transconductor in the next step.
+     - Open.
+   * - L4
+     - The runtime table could not hold for 2 cores and left nothing for the extracted block.
+     - high
+     - The repair aims at 35 CPU-minutes for the spec stage, 65 for the whole run, 3 minutes for the longest ngspice run and 40 minutes on 2 cores, on the schematic block.
+     - doc/runtime.rst: one clean-clone run on 8 cores and one under `taskset -c 0,1`, each stage with its wall and CPU time.
+   * - L5
+     - The open-pin margin row cannot fail on the schematic.
+     - medium
+     - Open: the row comes with the extracted loop and the top cell.
+     - Open.
+   * - L6
+     - The agreement table of the runtime repair had no bound for `kick_left`, `swing_mv` or the DC-range currents, and a transient in counts of C·RD would move the `load` row's window.
+     - medium
+     - A tolerance for every row in `tools/agreement.py`, as the repair asked: 10 % for `kick_left`, 5 % for `swing_mv` and both DC-range currents, 0.01 for `q_modes`, identical for the benches not changed. The `load` decks still read 100 to 120 µs after the kick at every corner.
+     - The agreement table in doc/runtime.rst, and `tests/test_agreement.py` (a case just inside and just past each kind of tolerance, the worst value picked in both orders).
+   * - L7
+     - The lever rule of the top cell was undefined on one-sided rows and pulled against the open-pin margin.
+     - medium
+     - Open: it belongs to the top cell.
+     - Open.
+   * - L8
+     - A factor of 2 in the parasitic capacitance cannot be seen at 100 kHz.
+     - medium
+     - Open: it belongs to the top cell.
+     - Open.
+

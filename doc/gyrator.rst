@@ -74,7 +74,7 @@ Benches
 
 The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py` (`make decks`). Each block in a deck has its own VDD source and its own `ibias` supply, so `itotal_ua` is the VDD current plus the `ibias` current, each counted once.
 
-- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found so that no DC current flows into `in`. The level is `vcm1`, where OTA1 senses `in`, plus the output of a bench-side servo that integrates the current into `in` with the sign of the mode, as the datasheet's drive does without its source resistor. A transient of 630 µs (20 C·RD at ss_cold) lets it settle at four times the datasheet's gain, which slews through 5 mV of OTA1 offset in time, and an op at the level reached checks it. A level more than 30 mV from `vcm1`, or more than 10 nA left flowing, ends the run before the figures of that point are printed, so every row of the deck fails there. Every op starts in gmin stepping (`noopiter`), because under the kit's ngspice settings a plain Newton start of the block ended there in every op seen, and once threw the res_xhigh_po body expressions out of range. Every point of a DC sweep starts in gmin stepping too, so the transient is cheaper than any search by ops or sweeps. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
+- `zin` runs one block per mode at `ibias` of 1, 1.835 and 2.67 µA. Positive mode is driven through 1 µF and sets its own DC point. Negative mode is driven from a stiff source whose DC level is found so that no DC current flows into `in`. The level is `vcm1`, where OTA1 senses `in`, plus the output of a bench-side servo that integrates the current into `in` with the sign of the mode, as the datasheet's drive does without its source resistor. A transient of 630 µs (20 C·RD at ss_cold) lets it settle at four times the datasheet's gain, and an op at the level reached checks it. At the datasheet's gain alone the level did not settle within the transient with −5 mV planted in series with OTA1's input at 2.67 µA; at four times it settled with ±5 mV at ss_cold and ff_hot and every `ibias` point (own runs of the `zin` deck outside the repository). A level more than 30 mV from `vcm1`, or more than 10 nA left flowing, ends the run before the figures of that point are printed, so every row of the deck fails there. Every op starts in gmin stepping (`noopiter`), because under the kit's ngspice settings a plain Newton start of the block ended there in every op seen, and once threw the res_xhigh_po body expressions out of range. Every point of a DC sweep starts in gmin stepping too, so the transient is cheaper than any search by ops or sweeps. The deck prints Q (Im/Re of Zin, so a loss of the wrong sign reads negative), both phases, L, `l_ratio` per mode, `q_modes`, `itotal_ua`, and `settled_mv`, which is `c` against `vcm` in both modes.
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Each load is a block in an ngspice run of its own (`benches/load_bench.py` runs the decks `load_open`, `load_c10p` and `load_c100p`), and its largest time step is 20 ns times the square root of the capacitance on `in` over the pin's own 2 pF, so each run keeps about 50 points in a period of its ringing. Trapezoidal integration keeps numerical damping out.
 - `modes` runs four blocks at each `ibias` end, each in an ngspice run of its own (`benches/modes_bench.py` runs the decks `modes_pos_half`, `modes_neg_half`, `modes_neg_double` and `modes_servo` and judges their traces). Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. The resistors stay at 1 mΩ through the search and the ac run, because ngspice takes the switch that shorts them until the tran as open in an ac run. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `c` is read 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, from the DC point that positive mode sets behind 1 TΩ, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. It prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).

@@ -9,7 +9,7 @@ jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.
 | `make` | builds every netlist and layout and runs the gyrator sign-off |
 | `make test` | runs the tests, the own layout checks and the primitives and gyrator sign-offs |
 
-`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the gyrator decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`.
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the gyrator decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`. The wall and CPU time of each stage of `.ci/run`, on 8 cores and on 2, are recorded in `doc/runtime.rst`.
 
 ## Required tools
 
@@ -25,6 +25,7 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `dcpoint.sp` and the decks of `load` (`load_*.sp`) and `modes` (`modes_*.sp`) are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `load_bench.py` and `modes_bench.py` are the commands of those two benches, which run one block per ngspice run through `subruns.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and is run only through `signoff sim`, never by `make` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the gyrator note and datasheet, sizing report, the design review table and the crossings note |
+| `tools/` | interpreter choice for the virtual environments, the row-by-row comparison of two sign-offs and the CPU time by stage from process accounting |
+| `doc/` | the gyrator note and datasheet, sizing report, the design review table, the crossings note and the runtime record |
 
 All netlists are written by Hdl21. No plain SPICE template is used for a cell.
