@@ -177,7 +177,7 @@ Before the repair `c_error` ran `modes` at all five corners, about 2 600 s of on
 Agreement
 ---------
 
-For every row and corner we compare the worst value, the one with the least margin to the row's limits, before and after the repair. Before is a run of 353bcd3: `signoff sim signoff/gyrator.toml zin zin_tc load modes dcrange swing supply startup offset offset_high gm gm_high` on the clean tree, with `modes` run again from a worktree of 353bcd3, because its post script had been renamed while the first run went on. After is the `values.csv` of the clean-clone runs above. The tolerances are those set for the repair, and every row whose bench did not change must be identical. `mode_return_tt` is new and has no earlier figure; its worst value is −1.01 mV at tt. The table is the output of `python3 tools/agreement.py BEFORE AFTER --new mode_return_tt`, and all 115 lines agree.
+For every row and corner we compare the worst value, the one with the least margin to the row's limits, before and after the repair. Before is a run of 353bcd3: `signoff sim signoff/gyrator.toml zin zin_tc load modes dcrange swing supply startup offset offset_high gm gm_high` on the clean tree, with `modes` run again from a worktree of 353bcd3, because its post script had been renamed while the first run went on. After is the `values.csv` of the clean-clone runs above. The tolerances are those set for the repair, and every row whose bench did not change must be identical. `mode_return_tt` is new and has no earlier figure; its worst value is −1.01 mV at tt. The table is the output of `python3 tools/agreement.py BEFORE AFTER --new mode_return_tt`, and all 115 lines agree. The sign-off takes the figures of the `modes` and `load` commands as printed, so this comparison with the single-deck benches of 353bcd3, at every corner, is also their check against a second simulation.
 
 =================  =======  ============  ============  ============  =========  ======
 row                corner   before        after         difference    tolerance  agrees
