@@ -89,12 +89,12 @@ def zin_source_deck():
 
         # the search gives each setting again after its reset
         for ibias in gyrator_decks.IBIAS:
-            for indent, count in (("", 1), ("  ", 1)):
+            for indent in ("", "  "):
                 text = replace(
                     text,
                     f"\n{indent}alter iib_{side} dc = {ibias}\n",
                     f"\n{indent}alter iref_{side} dc = {ibias}\n{indent}alter icbias_{side} dc = {ibias}\n",
-                    count,
+                    1,
                 )
 
         # itotal_ua counts the delivered current at the pin, never the reference branches

@@ -3,15 +3,20 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+sys.path.insert(0, str(BENCHES.parent))
+
+from jerboa.spice import FATAL, NUMBER  # noqa: E402
+
 FIGURE = re.compile(rf"^(\w+) = ({NUMBER})$")
 
-# ngspice ends a failed measure or a bad expression with exit code 0, so its log is read too
-FAILURE = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+# ngspice ends a failed measure or a bad expression with exit code 0, so its log is read too; a
+# measure whose result nothing uses fails with no error line, only its own "failed!"
+FAILURE = re.compile(rf"{FATAL.pattern}|failed!", re.IGNORECASE)
 
 
 class RunError(Exception):

@@ -306,7 +306,7 @@ The plan for the whole-block layout and the runtime budget was read by one revie
    * - L2
      - The faults stage lasts as long as its slowest fault on one core, and `c_error` ran `modes` at five corners, about 2 600 s of one core.
      - high
-     - `c_error` fails the own row `mode_return_tt`, `modes.return_mv` at tt alone with its reason, while the locked `mode_return` row keeps every corner in the spec stage. `modes` runs one block per ngspice run and costs about 70 s of CPU a corner. `pair_half_fingers` stays on the locked offset row.
+     - `c_error` fails the own row `mode_return_tt`, `modes.return_mv` at tt alone with its reason, while the locked `mode_return` row keeps every corner in the spec stage. `modes` runs one block per ngspice run and costs 63 s to 76 s of CPU a corner (doc/runtime.rst, section Bench by bench). `pair_half_fingers` stays on the locked offset row.
      - The lane of each fault in doc/runtime.rst, from the clean-clone run under `taskset -c 0,1`.
    * - L3
      - The extracted `ota` cuts the open pin's margin (first negative Re(Zin) over the self-resonance, 1.2 to 1.4 at ff_hot against 1.5), and no row measures it.

@@ -144,3 +144,46 @@ def test_search_that_does_not_settle_in_its_length_prints_no_figure(tmp_path):
     assert result.returncode == 1
     assert "source search of 1" in result.stdout
     assert "level = " not in result.stdout
+
+
+def check_deck(offset, current):
+    """The check after a search, on a level offset from vcm1 and a current forced through vsense."""
+    lines = [
+        "check of a searched level",
+        ".subckt stub in",
+        "vref vcm1 0 0.5",
+        "rin in 0 1e15",
+        ".ends",
+        "x1 in_1 stub",
+        "vsrc_1 src_1 0 dc 0.5",
+        "vsense_1 src_1 in_1 0",
+        f"iload in_1 0 dc {current!r}",
+        ".control",
+        "setplot const",
+        *decks.search_names(("1",)),
+        f"let const.level_1 = {0.5 + offset!r}",
+        "op",
+        *decks.checked("1", ""),
+        "echo \"level = 1\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("offset, current, passed", [
+    (0.0299, 0.0, True),
+    (0.0301, 0.0, False),
+    (-0.0301, 0.0, False),
+    (0.0, 9.9e-9, True),
+    (0.0, 10.1e-9, False),
+    (0.0, -10.1e-9, False),
+])
+def test_check_just_inside_and_past_the_bracket_and_the_residual(tmp_path, offset, current, passed):
+    deck = tmp_path / "check.sp"
+    deck.write_text(check_deck(offset, current))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert (result.returncode == 0) == passed, result.stdout
+    assert ("level = 1" in result.stdout) == passed
