@@ -3,7 +3,7 @@ HDL21 := .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
 BLOCK_CELLS := ota bias gyrator
-PRIMITIVES := prim_nfet prim_nfet_lvt prim_pfet prim_pfet_lvt prim_pair prim_nmirror prim_pmirror
+PASSIVE_CELLS := cap_c res_rd res_rz res_divider
 
 .PHONY: all venv netlists layouts primitives commit-netlists decks sizing compare-gm check-layout \
 	signoff-gyrator signoff-primitives pytest test clean
@@ -28,11 +28,12 @@ venv: .venv/done .venv-hdl21/done
 
 # VIEWS
 netlists: venv
-	$(HDL21) blocks/gyrator/netlist.py build/netlists $(BLOCK_CELLS)
+	$(HDL21) blocks/gyrator/netlist.py build/netlists $(BLOCK_CELLS) $(PASSIVE_CELLS)
 
 layouts: venv
 	$(PYTHON) -m blocks.gyrator.layout build/gds
 	$(PYTHON) -m blocks.gyrator.bias_layout build/gds
+	$(PYTHON) -m blocks.gyrator.passive_layout build/gds
 
 decks: venv
 	$(PYTHON) benches/gyrator_decks.py
@@ -45,7 +46,7 @@ primitives: venv
 
 commit-netlists: netlists
 	mkdir -p netlists
-	for cell in $(BLOCK_CELLS); do cp build/netlists/$$cell.spice netlists/; done
+	for cell in $(BLOCK_CELLS) $(PASSIVE_CELLS); do cp build/netlists/$$cell.spice netlists/; done
 
 # sizing reads the measured spread of the last gyrator sign-off
 sizing: netlists
@@ -54,8 +55,8 @@ sizing: netlists
 compare-gm: netlists layouts
 	$(PYTHON) -m blocks.gyrator.compare_gm
 
-check-layout: layouts
-	$(PYTHON) -m jerboa.checks centroid build/gds/ota.gds ota inn inp
+check-layout: layouts primitives netlists
+	$(PYTHON) -m jerboa.checks all
 
 # SIGN-OFF
 signoff-gyrator: netlists layouts

@@ -1,6 +1,9 @@
 import sys
 from pathlib import Path
 
+from jerboa.arrays import CapArray, Member
+from jerboa.checks import Mark
+
 ROOT = Path(__file__).resolve().parent.parent
 
 USAGE = """usage:
@@ -27,7 +30,10 @@ MIRRORS = {
                      "branches": (("ref", 1), ("out", 2)), "rail": "vdd"},
 }
 
-CELLS = (*DEVICES, "prim_pair", *MIRRORS)
+# both dummy plates on com, so the array needs no fourth net
+CAP_PAIR = CapArray("prim_cap_pair", 5.0, 5.0, (Member("ca", 8, "a", "com"), Member("cb", 8, "b", "com")), dummy="com")
+
+CELLS = (*DEVICES, "prim_pair", *MIRRORS, CAP_PAIR.name)
 
 
 def ports(name):
@@ -35,8 +41,25 @@ def ports(name):
         return DEVICE_PORTS
     if name == "prim_pair":
         return PAIR_PORTS
+    if name == CAP_PAIR.name:
+        return CAP_PAIR.ports
     spec = MIRRORS[name]
     return (*(drain for drain, _ in spec["branches"]), "g", "gc", spec["rail"])
+
+
+def marks(name):
+    """Groups of a cell that must sit in a closed guard ring, with the ring's net and polarity."""
+    if name in DEVICES:
+        kind = DEVICES[name][0]
+        return (Mark("fingers", "g", "b", "n" if kind.startswith("pfet") else "p"),)
+    if name == "prim_pair":
+        polarity = "n" if PAIR["kind"].startswith("pfet") else "p"
+        return (Mark("a", "ga", "s", polarity), Mark("b", "gb", "s", polarity))
+    if name in MIRRORS:
+        spec = MIRRORS[name]
+        polarity = "n" if spec["unit"][0].startswith("pfet") else "p"
+        return (Mark("units", "g", spec["rail"], polarity), Mark("cascodes", "gc", spec["rail"], polarity))
+    return ()
 
 
 # LAYOUT
@@ -75,6 +98,12 @@ def mirror_cell(layout, name):
     return top
 
 
+def cap_pair_cell(layout, name):
+    from jerboa.layout.capacitor import cap_array
+
+    return cap_array(layout, CAP_PAIR)
+
+
 def _place(top, block):
     import klayout.db as db
 
@@ -95,6 +124,7 @@ def write_gds(names, out):
     from jerboa.layout.common import new_layout
 
     builders = {name: device_cell for name in DEVICES} | {"prim_pair": pair_cell} | {name: mirror_cell for name in MIRRORS}
+    builders[CAP_PAIR.name] = cap_pair_cell
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
         layout = new_layout()
@@ -119,6 +149,7 @@ def device_module(name):
 def write_netlists(names, out):
     import hdl21 as h
 
+    from jerboa.hdl.arrays import cap_array
     from jerboa.hdl.mirror import mirror
     from jerboa.hdl.pair import pair
 
@@ -128,6 +159,8 @@ def write_netlists(names, out):
             module = device_module(name)
         elif name == "prim_pair":
             module = pair(name, PAIR["kind"], PAIR["w"], PAIR["l"], PAIR["fingers"])
+        elif name == CAP_PAIR.name:
+            module = cap_array(CAP_PAIR)
         else:
             spec = MIRRORS[name]
             module = mirror(name, spec["unit"], spec["cascode"], spec["branches"], spec["rail"])

@@ -7,6 +7,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLYRES = (66, 13)
 LICON1 = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -15,15 +16,21 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 HVTP = (78, 44)
+URPM = (79, 20)
 
-TEXT = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-DRAWN = {"li1": LI1, "met1": MET1, "met2": MET2, "met3": MET3}
+TEXT = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+DRAWN = {"li1": LI1, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4, "met5": MET5}
 
 # WELLS AND IMPLANTS
 NWELL_WIDTH = 0.84  # nwell.1
@@ -112,6 +119,53 @@ MET3_WIDTH = 0.3  # m3.1
 MET3_SPACE = 0.3  # m3.2
 MET3_VIA2_ENCLOSURE = 0.065  # m3.4
 MET3_AREA_MIN = 0.24  # m3.6
+MET3_WIDE_SPACE = 0.4  # m3.3cd, next to metal over 3 um wide
+
+# VIA3 AND METAL 4
+VIA3_SIZE = 0.2  # via3.1, square
+VIA3_SPACE = 0.2  # via3.2
+MET3_VIA3_ENCLOSURE = 0.06  # via3.4
+MET3_VIA3_ENCLOSURE_END = 0.09  # via3.5, two adjacent sides
+MET4_WIDTH = 0.3  # m4.1
+MET4_SPACE = 0.3  # m4.2
+MET4_VIA3_ENCLOSURE = 0.065  # m4.3
+MET4_AREA_MIN = 0.24  # m4.4a
+MET4_WIDE_SPACE = 0.4  # m4.5ab, next to metal over 3 um wide
+
+# VIA4 AND METAL 5
+VIA4_SIZE = 0.8  # via4.1, square
+VIA4_SPACE = 0.8  # via4.2
+MET4_VIA4_ENCLOSURE = 0.19  # via4.4
+MET5_WIDTH = 1.6  # m5.1
+MET5_SPACE = 1.6  # m5.2
+MET5_VIA4_ENCLOSURE = 0.31  # m5.3
+MET5_AREA_MIN = 4.0  # m5.4
+
+# MIM CAPACITOR
+CAPM_WIDTH = 1.0  # capm.1
+CAPM_SPACE = 0.84  # capm.2a, on one bottom plate
+CAPM_PLATE_SPACE = 1.2  # capm.2b, between bottom plates grown by MET3_CAPM_ENCLOSURE, and to other met3
+MET3_CAPM_ENCLOSURE = 0.14  # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14  # capm.4
+CAPM_VIA3_SPACE = 0.14  # capm.5
+CAPM_ASPECT_MAX = 20  # capm.6
+CAPM_MET3_SPACE = 0.5  # capm.11, met3 off the capm
+
+# PRECISION RESISTOR
+# The rpm rules hold for urpm too, which the kit's Magic rules grow the same way.
+PREC_SLOT_WIDTH = 0.19  # licon.1b
+PREC_SLOT_LENGTH = 2.0  # licon.1c
+PREC_SLOT_SPACE = 0.51  # licon.2c, long edges facing, within a head and across neighbouring bars
+PREC_SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}  # rpm.1g to rpm.1k, slots in each head
+PREC_DIFF_SPACE = 0.48  # poly.9, resistor poly to diff or tap
+URPM_WIDTH = 1.27  # urpm.1a
+URPM_ENCLOSURE = 0.2  # rpm.3
+PREC_PSDM_ENCLOSURE = 0.11  # rpm.4
+PREC_NPC_ENCLOSURE = 0.095  # rpm.5
+PREC_BODY_MIN = 0.35  # rpm.1b, which Magic checks as "P+ poly.1a" along the body as well
+# Magic takes the licon.8a surround at each end of POLYRES as contact, so a bar needs 0.51 um where the
+# kit's models allow 0.5 um.
+PREC_LENGTH_MIN = round(PREC_BODY_MIN + 2 * LICON_POLY_ENCLOSURE_END, 3)
 
 # LATCHUP
 TAP_REACH = 15.0  # LU.2, LU.3: every diffusion lies closer than this to a tap

@@ -243,3 +243,50 @@ def test_command_fails_missing_file(tmp_path):
     finished = run("centroid", tmp_path / "absent.gds", "pair", "ga", "gb")
     assert finished.returncode == 1
     assert "no file" in finished.stdout
+
+
+# EVERY CELL
+def test_all_runs_every_check_of_the_table():
+    """Built cells must pass; a cell not built yet fails with its missing file."""
+    from jerboa.checks.__main__ import CHECKS
+
+    finished = run("all")
+    lines = finished.stdout.splitlines()
+    assert len(lines) == len(CHECKS), finished.stdout + finished.stderr
+    for (command, cell, _), line in zip(CHECKS, lines):
+        verdict, path = line.split()[1:3]
+        assert line.split()[0] == command and line.split()[3] == f"{cell}:"
+        assert path == f"build/gds/{cell}.gds"
+        inputs = [ROOT / path] + ([ROOT / "build" / "netlists" / f"{cell}.spice"] if command == "array" else [])
+        missing = [str(item.relative_to(ROOT)) for item in inputs if not item.is_file()]
+        if missing:
+            reason = f"no {'file' if missing[0].endswith('.gds') else 'netlist'} {missing[0]}"
+            assert verdict == "FAIL" and reason in line
+        else:
+            assert verdict == "PASS", line
+    assert finished.returncode == (1 if any(line.split()[1] == "FAIL" for line in lines) else 0)
+
+
+def test_all_fails_every_check_without_its_inputs(tmp_path, monkeypatch, capsys):
+    from jerboa.checks import __main__ as command
+
+    monkeypatch.setattr(command, "GDS", tmp_path / "gds")
+    monkeypatch.setattr(command, "NETLISTS", tmp_path / "netlists")
+    monkeypatch.chdir(tmp_path)
+    assert command.main(["all"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [f"{check} FAIL gds/{cell}.gds {cell}: no file gds/{cell}.gds" for check, cell, _ in command.CHECKS]
+
+
+def test_all_fails_a_crashed_check(monkeypatch, capsys):
+    from jerboa.checks import __main__ as command
+
+    def crash(*arguments):
+        raise RuntimeError("stream ends early")
+
+    monkeypatch.setattr(command, "CHECKS", (("guard", "ota", ()), ("centroid", "prim_pair", ("ga", "gb"))))
+    monkeypatch.setattr(command.guard, "check", crash)
+    monkeypatch.setattr(command.centroid, "check", crash)
+    assert command.main(["all"]) == 1
+    assert [line.split(":", 1)[1] for line in capsys.readouterr().out.splitlines()] == [
+        " the check crashed with RuntimeError: stream ends early"] * 2

@@ -112,6 +112,7 @@ def test_every_port_is_labelled_on_its_metal(name):
     builder = {"prim_pair": build_primitives.pair_cell}
     builder |= {cell: build_primitives.device_cell for cell in build_primitives.DEVICES}
     builder |= {cell: build_primitives.mirror_cell for cell in build_primitives.MIRRORS}
+    builder[build_primitives.CAP_PAIR.name] = build_primitives.cap_pair_cell
     top = builder[name](layout, name)
     found = texts(top)
     assert set(found) == set(build_primitives.ports(name))

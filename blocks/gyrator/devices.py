@@ -2,6 +2,9 @@
 
 from dataclasses import dataclass
 
+from jerboa.arrays import CapArray, Member, ResArray
+from jerboa.checks import Mark
+
 KINDS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 
 
@@ -45,6 +48,13 @@ class Group:
         return self.unit.area * self.count
 
 
+# GUARD RINGS
+def ring_marks(groups):
+    """Each group in a closed ring on its bulk: n+ around pfets, p+ around nfets."""
+    return tuple(Mark(group.name, group.g, group.b, "n" if group.unit.kind.startswith("pfet") else "p")
+                 for group in groups)
+
+
 # UNIT DEVICES
 PAIR = Unit("pfet_01v8_lvt", 7.5, 2.0)
 PU = Unit("pfet_01v8_lvt", 10.6, 20.0)  # pmos source unit, Itail/6
@@ -72,6 +82,8 @@ OTA = (
     Group("load_rep", PU, 1, "r", "r", "vdd", "vdd"),  # diode load, absorbs the replica current
 )
 
+OTA_MARKS = ring_marks(OTA)
+
 BIAS_PORTS = ("ibias", "vbp", "vbpc", "vbn", "vbnf", "vcm", "vdd", "vss")
 
 # ibias sets the pmos level through trans and pref. The replica copies the output half of an ota
@@ -93,6 +105,8 @@ BIAS = (
     Group("feed_pc", Unit("nfet_01v8", 0.625, 20.0), 1, "vbpc", "ibias", "vss", "vss"),
     Group("diode_pc", Unit("pfet_01v8_lvt", 0.42, 18.0), 1, "vbpc", "vbpc", "vdd", "vdd"),
 )
+
+BIAS_MARKS = ring_marks(BIAS)
 
 
 # PASSIVE UNITS
@@ -232,6 +246,37 @@ GYRATOR_CHAINS = (
 
 # cin lowers the resonance of L with the open pin to where the loss is still positive in every corner
 GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"), Bank("cin", C_PLATE, 4, "in", "vss"))
+
+
+# PASSIVE CELLS
+def chain(name):
+    return next(entry for entry in GYRATOR_CHAINS if entry.name == name)
+
+
+def bank(name):
+    return next(entry for entry in GYRATOR_BANKS if entry.name == name)
+
+
+def resistor_array(cell, names):
+    """One res_xhigh_po array of the chains named, which must share a bar."""
+    chains = [chain(name) for name in names]
+    if len({entry.unit for entry in chains}) != 1:
+        raise ValueError(f"{cell}: chains {names} differ in their bar")
+    members = tuple(Member(entry.name, entry.count, entry.a, entry.b) for entry in chains)
+    return ResArray(cell, chains[0].unit.l, members, w=RESISTOR_WIDTH, sub=chains[0].sub)
+
+
+def capacitor_array(cell, name):
+    entry = bank(name)
+    return CapArray(cell, entry.unit.w, entry.unit.l, (Member(entry.name, entry.count, entry.top, entry.bottom),),
+                    dummy=entry.bottom)
+
+
+C_ARRAY = capacitor_array("cap_c", "c")
+RD_ARRAY = resistor_array("res_rd", ("rd",))
+RZ_ARRAY = resistor_array("res_rz", ("rz",))
+DIVIDER_ARRAY = resistor_array("res_divider", ("divider_top", "divider_bottom"))  # a ratio, so one interleaved row
+PASSIVE_ARRAYS = (C_ARRAY, RD_ARRAY, RZ_ARRAY, DIVIDER_ARRAY)
 
 
 def spice(groups, name, ports):

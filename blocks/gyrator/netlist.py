@@ -7,6 +7,8 @@ from pathlib import Path
 import hdl21 as h
 
 from blocks.gyrator import devices
+from jerboa.arrays import CapArray
+from jerboa.hdl.arrays import cap_array, res_array
 from jerboa.hdl.mos import unit_device
 from jerboa.hdl.passive import bar, plate
 
@@ -86,7 +88,12 @@ def gyrator():
     return module
 
 
+def passive(spec):
+    return cap_array(spec) if isinstance(spec, CapArray) else res_array(spec)
+
+
 CELLS = {"ota": ota, "bias": bias, "buffer_vcm": buffer_vcm, "buffer_vrd": buffer_vrd, "gyrator": gyrator}
+CELLS |= {spec.name: (lambda spec=spec: passive(spec)) for spec in devices.PASSIVE_ARRAYS}
 
 
 def main(argv):

@@ -6,6 +6,7 @@ from pathlib import Path
 from blocks.gyrator import devices
 from blocks.gyrator.sizing.balance import buffer_offset, supply_agrees, supply_within, systematic_failures
 from blocks.gyrator.sizing.bench import check_netlist, instances, simulate
+from blocks.gyrator.sizing.cells import cells_section
 from blocks.gyrator.sizing.config import (
     BENCHES, BUILD, FREQUENCY, GM_BENCHES, GM_ROWS, HEADROOM_LIMIT, IBIAS, LOCK, MEASURED, NETLISTS, NOMINAL,
     OFFSET_BENCHES, OFFSET_ROWS, PAIR_OUT, PAIR_REPLICA, ROOT, SUPPLY_LIMIT, SUPPLY_ROW, SUPPLY_TOLERANCE, SWITCH,
@@ -20,6 +21,7 @@ from blocks.gyrator.sizing.ranges import range_sections
 from blocks.gyrator.sizing.kit import CROSSINGS, lock_corners
 from blocks.gyrator.sizing.matching import gm_mismatch_budget, offset_budget, pelgrom
 from blocks.gyrator.sizing.measured import bench_ibias, measured_spread, measured_value
+from blocks.gyrator.sizing.passives import passive_corners
 from blocks.gyrator.sizing.phase import excess_phase
 from blocks.gyrator.sizing.verdict import Outcome, greatest, least, status, verdict
 from jerboa.spice import NgspiceError
@@ -315,6 +317,7 @@ def report(args):
     sections.append(headroom_section(conditions, points))
     sections.append(loop_sections(args, corners))
     sections.append(range_sections(points, corners, nominal, args.netlists))
+    sections.append(cells_section(corners, passive_corners(args.lock)))
 
     lines = []
     outcomes = []
