@@ -62,7 +62,7 @@ check-layout: layouts primitives netlists
 signoff-gyrator: netlists layouts
 	signoff run signoff/gyrator.toml
 
-signoff-primitives: primitives
+signoff-primitives: primitives netlists layouts
 	signoff run signoff/primitives.toml
 
 pytest: venv netlists

@@ -138,8 +138,8 @@ Review of the revision after the first cells (R13 to R16)
    * - R16
      - The C array cannot sit over the OTAs as they are routed.
      - medium
-     - The sizing's area estimate, from the gate areas times the footprint of the drawn `ota` (2.44), the plates and the bars, is 31 300 µm² before routing and 43 800 µm² with 40 % for it, against the stretch row of 30 000 µm².
-     - Open, part 4: the area of the laid-out gyrator.
+     - The sizing's area estimate, from the gate areas times the footprint of the drawn `ota` (2.44), the plates and the bars, is 31 300 µm² before routing and 43 800 µm² with 40 % for it, against the stretch row of 30 000 µm². The unit-cap array draws nothing below met3, so it can sit over cells routed in met1 and met2 only, and the resistor arrays are routed in met1 and met2. The drawn `cap_c` takes 7 454 µm² (doc/arrays.rst).
+     - `tests/test_cap_array.py` (no layer below met3 in the array) and `tests/test_resistor_array.py`. Open, part 4: the placement and the area of the laid-out gyrator.
 
 Review of the gyrator schematic (C1 to C5)
 ------------------------------------------

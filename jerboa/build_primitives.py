@@ -26,12 +26,12 @@ PAIR_PORTS = ("da", "db", "ga", "gb", "s")
 MIRRORS = {
     "prim_nmirror": {"unit": ("nfet_01v8", 1.0, 1.0), "cascode": ("nfet_01v8_lvt", 1.0, 0.5),
                      "branches": (("ref", 1), ("out", 2)), "rail": "vss"},
-    "prim_pmirror": {"unit": ("pfet_01v8_lvt", 1.0, 1.0), "cascode": ("pfet_01v8_lvt", 1.0, 0.5),
+    "prim_pmirror": {"unit": ("pfet_01v8", 1.0, 1.0), "cascode": ("pfet_01v8_lvt", 1.0, 0.5),
                      "branches": (("ref", 1), ("out", 2)), "rail": "vdd"},
 }
 
 # both dummy plates on com, so the array needs no fourth net
-CAP_PAIR = CapArray("prim_cap_pair", 5.0, 5.0, (Member("ca", 8, "a", "com"), Member("cb", 8, "b", "com")), dummy="com")
+CAP_PAIR = CapArray("prim_cap_pair", 12.35, 12.35, (Member("ca", 8, "a", "com"), Member("cb", 8, "b", "com")), dummy="com")
 
 CELLS = (*DEVICES, "prim_pair", *MIRRORS, CAP_PAIR.name)
 

@@ -82,6 +82,16 @@ def test_dummies_at_both_ends_tie_to_the_substrate(spec, tmp_path):
     assert nets[0] == nets[-1] == (spec.sub, spec.sub)
 
 
+@pytest.mark.parametrize("spec", ARRAYS + (WIDE,), ids=lambda spec: spec.name)
+def test_nothing_above_met2(spec, tmp_path):
+    """A capacitor array may sit above the resistors, so they keep off via2 and every metal above met2."""
+    layout = written(spec, tmp_path)
+    used = {(info.layer, info.datatype) for info in (layout.get_info(index) for index in layout.layer_indexes())
+            if not shapes(layout.top_cell(), (info.layer, info.datatype)).is_empty()}
+    upper = {tech.VIA2, tech.MET3, tech.VIA3, tech.MET4, tech.VIA4, tech.MET5, tech.CAPM}
+    assert used and not used & upper
+
+
 # PORTS
 @pytest.mark.parametrize("spec", ARRAYS + (WIDE,), ids=lambda spec: spec.name)
 def test_every_port_labelled_once_on_metal(spec, tmp_path):

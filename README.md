@@ -1,6 +1,6 @@
 # jerboa-cells
 
-jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.db, each with a matching Hdl21 netlist generator, and the blocks built from them. The first block is a grounded synthetic inductor (an OTA-C gyrator, L = C/(gm1·gm2)). Its transconductor `ota` and bias cell `bias` are laid out; the whole block `gyrator` exists as a schematic and is signed off on it.
+jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.db, each with a matching Hdl21 netlist generator, and the blocks built from them. The primitives are MOS rows, a common-centroid differential pair, cascoded current mirrors, guard rings, a unit-cap array of `cap_mim_m3_1` and a `res_xhigh_po` array, both with a common-centroid pattern that the generator computes. The first block is a grounded synthetic inductor (an OTA-C gyrator, L = C/(gm1·gm2)). Its transconductor `ota`, its bias cell `bias` and its passive cells (`cap_c`, `res_rd`, `res_rz`, `res_divider`) are laid out; the whole block `gyrator` exists as a schematic and is signed off on it.
 
 ## Commands
 
@@ -8,8 +8,9 @@ jerboa-cells is a library of SKY130 analog layout primitives drawn with klayout.
 |---|---|
 | `make` | builds every netlist and layout and runs the gyrator sign-off |
 | `make test` | runs the tests, the own layout checks and the primitives and gyrator sign-offs |
+| `make check-layout` | runs the own layout checks on every laid-out cell (pair and array centroids, guard rings) |
 
-`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the gyrator decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`. The wall and CPU time of each stage of `.ci/run`, on 8 cores and on 2, are recorded in `doc/runtime.rst`.
+`make` creates two virtual environments on first use: `.venv` (klayout, numpy, pytest) for the layouts, sizing and tests, and `.venv-hdl21` (hdl21 7.0.0, sky130-hdl21 7.0.0) for the netlist generators. Both are built with the first of `python3`, `python3.12` and `python3.11` on PATH whose version both hdl21 7.0.0 and numpy 2.4.6 accept, 3.11 or 3.12 (`tools/python.sh`). Other targets: `make netlists`, `make layouts`, `make primitives`, `make sizing`, `make check-layout`, `make decks`, which writes the gyrator decks from `benches/gyrator_decks.py`, and `make commit-netlists`, which copies the built netlists of the block cells and the gyrator's passive cells into `netlists/` for a commit. `make sizing` also writes `doc/sizing_report.txt`. The wall and CPU time of each stage of `.ci/run`, on 8 cores and on 2, are recorded in `doc/runtime.rst`.
 
 ## Required tools
 
@@ -19,8 +20,8 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 
 | folder | contents |
 |---|---|
-| `jerboa/` | design rules (`tech.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
-| `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells |
+| `jerboa/` | design rules (`tech.py`), the array specifications and their centroid patterns (`arrays.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
+| `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells (`passive_layout.py` draws the passive cells) |
 | `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
 | `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `dcpoint.sp` and the decks of `load` (`load_*.sp`) and `modes` (`modes_*.sp`) are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `load_bench.py` and `modes_bench.py` are the commands of those two benches, which run one block per ngspice run through `subruns.py` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and is run only through `signoff sim`, never by `make` |
