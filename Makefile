@@ -65,7 +65,7 @@ signoff-gyrator: netlists layouts
 signoff-primitives: primitives netlists layouts
 	signoff run signoff/primitives.toml
 
-pytest: venv netlists
+pytest: venv netlists primitives
 	$(PYTHON) -m pytest -q tests
 
 test: pytest check-layout signoff-primitives signoff-gyrator sizing compare-gm
