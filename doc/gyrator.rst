@@ -63,6 +63,8 @@ Cells and passives
      - nfet_01v8_lvt 4/0.15 µm; pfet_01v8 1/0.15 and nfet_01v8 0.5/0.15 µm
      -
 
+C, Rz, RD and the divider are also laid out as array cells (`cap_c`, `res_rz`, `res_rd`, `res_divider`) from the same table entries and signed off in the primitives configuration (doc/arrays.rst). The schematic keeps them as plain instances until the top cell places the cells.
+
 The reference buffers are two-stage Miller amplifiers in unity gain, biased from a fixed reference of their own, so their Gm_b does not follow `ibias`. Their closed-loop output impedance rises with frequency and is inductive at 100 kHz. On one shared `vcm` that mattered: OTA2's reference gate carries the swing of `c`, which is up to 11 times that of `in`, into its tail, and through the buffer it reached OTA1 as a real term, loss in one mode and gain in the other. Q then read 9.39 in positive and 7.39 in negative mode at tt and 2.67 µA, in a run of the schematic with both OTAs on `vcm` made outside the repository before the second buffer was added. With separate buffers the two agree within 2.1 %, and the own row `q_modes` holds them within 10 %.
 
 The second buffer first served OTA2. `c` then settled on the second reference, which differs from `vcm` by the offset between two buffers, and a 30-seed run at tt and 1 µA of the schematic of commit 33203a6 put `c` − `vcm` at σ = 8.2 mV (from −18.0 to +14.8 mV), against the ±10 mV of `mode_return`. OTA2 now takes `vcm` and OTA1 takes `vcm1` through its switches, so `c` follows `vcm` within OTA2's own offset and only the DC level of `in` carries the offset between the buffers.

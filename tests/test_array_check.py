@@ -7,8 +7,8 @@ import klayout.db as db
 import pytest
 
 from jerboa import tech
+from jerboa.tech import CAPM, MET4, MET5, POLYRES, TEXT, VIA3, VIA4
 from jerboa.checks import CheckError, array
-from jerboa.checks.nets import CAPM, MET4, MET5, POLYRES, TEXT, VIA3, VIA4
 from jerboa.layout.common import new_layout
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from jerboa import build_primitives, tech
+from jerboa.tech import POLYRES, TEXT
 from jerboa.checks import CheckError, Mark, guard
-from jerboa.checks.nets import POLYRES, TEXT
 from jerboa.layout.common import new_layout
 
 ROOT = Path(__file__).resolve().parent.parent

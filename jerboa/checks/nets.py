@@ -4,21 +4,13 @@ import klayout.db as db
 
 from jerboa import tech
 from jerboa.checks import CheckError
-from jerboa.checks.centroid import weighted_centroid
+from jerboa.checks.centroid import labels, weighted_centroid
 
-# KIT LAYERS ABOVE MET3 AND OF THE PASSIVES
-POLYRES = (66, 13)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
-CAPM = (89, 44)
-
-TEXT = {**tech.TEXT, "met4": (71, 5), "met5": (72, 5)}
-DRAWN = (("nwell", tech.NWELL), ("diff", tech.DIFF), ("tap", tech.TAP), ("poly", tech.POLY), ("polyres", POLYRES),
-         ("licon", tech.LICON1), ("li1", tech.LI1), ("mcon", tech.MCON), ("met1", tech.MET1), ("via", tech.VIA),
-         ("met2", tech.MET2), ("via2", tech.VIA2), ("met3", tech.MET3), ("via3", VIA3), ("capm", CAPM),
-         ("met4", MET4), ("via4", VIA4), ("met5", MET5), ("nsdm", tech.NSDM), ("psdm", tech.PSDM))
+DRAWN = (("nwell", tech.NWELL), ("diff", tech.DIFF), ("tap", tech.TAP), ("poly", tech.POLY),
+         ("polyres", tech.POLYRES), ("licon", tech.LICON1), ("li1", tech.LI1), ("mcon", tech.MCON),
+         ("met1", tech.MET1), ("via", tech.VIA), ("met2", tech.MET2), ("via2", tech.VIA2), ("met3", tech.MET3),
+         ("via3", tech.VIA3), ("capm", tech.CAPM), ("met4", tech.MET4), ("via4", tech.VIA4), ("met5", tech.MET5),
+         ("nsdm", tech.NSDM), ("psdm", tech.PSDM))
 
 # Pairs of conductors that touch electrically. Poly under POLYRES is a resistor body, so "wire"
 # is the poly outside it. A via3 on a MIM plate lands on capm, not on the met3 below the plate.
@@ -27,19 +19,6 @@ JOINS = (
     ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"), ("met3", "via3_met3"),
     ("via3_met3", "met4"), ("capm", "via3_capm"), ("via3_capm", "met4"), ("met4", "via4"), ("via4", "met5"),
 )
-
-
-def labels(layout, cell):
-    """Texts on the metal text layers of the cell itself, as {name: [(metal, point)]} in dbu."""
-    found = {}
-    for metal, layer in TEXT.items():
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                found.setdefault(shape.text_string, []).append((metal, shape.text_pos))
-    return found
 
 
 def inner_point(polygon):
