@@ -90,7 +90,7 @@ The two faults of the specification are planted by the sign-off in `signoff/prim
 Rows
 ----
 
-The primitives sign-off runs its own rows at tt, ss_cold and ff_hot on the extracted cells. Each limit and its hand calculation are written beside the row in `signoff/primitives.toml`. The figures below come from `signoff run signoff/primitives.toml` at commit f520857, the worst value of each row at each corner.
+The primitives sign-off runs its own rows at tt, ss_cold and ff_hot on the extracted cells. Each limit and its hand calculation are written beside the row in `signoff/primitives.toml`. The figures below come from the primitives sign-off of a clean-clone run of `.ci/run` at commit a2b1825 (its `values.csv`), the worst value of each row at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,43 @@ The primitives sign-off runs its own rows at tt, ss_cold and ff_hot on the extra
      -
      -
 
-The ratio of the two capacitors of `prim_cap_pair` after extraction is within 0.0004 % of 1 at every corner, and its σ over 30 seeds is 0.017 % against 0.019 % from the kit's plate mismatch. The divider reads vdiv/vdd = 0.36 × (1 + 0.031 %) at tt after extraction with the resistance of its wiring (`parasitics = "rc"`), and the 0.03 % is the substrate coefficient of the bars, which sit at different voltages along the chain. Its σ over 30 seeds is 0.77 %, 2.8 mV of `vcm`, against 0.67 % by hand.
+The ratio of the two capacitors of `prim_cap_pair` after extraction is within 0.0004 % of 1 at every corner, and its σ over 30 seeds is 0.017 % against 0.019 % from the kit's plate mismatch. The divider reads vdiv/vdd = 0.36 × (1 + 0.031 %) at tt after extraction with the resistance of its wiring (`parasitics = "rc"`), where a hand calculation of the substrate coefficient of each bar at its own voltage gives +0.03 %. Its σ over 30 seeds is 0.77 %, 2.8 mV of `vcm`, against 0.67 % by hand.
+
+The mismatch rows were run once more with 300 samples, `signoff sim signoff/primitives.toml BENCH --samples 300` at commit a2b1825, at ss_cold for the MOS primitives, where every 30-seed σ is largest, and at tt for the passives, whose kit mismatch has no corner term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - σ of 300 samples
+     - by hand
+     - limit
+   * - `nmirror_mismatch`
+     - ss_cold
+     - 7.56 %
+     - 8.3 %
+     - 10.4 %
+   * - `pmirror_mismatch`
+     - ss_cold
+     - 6.20 %
+     - 6.5 %
+     - 8.2 %
+   * - `pair_offset`
+     - ss_cold
+     - 6.48 mV
+     - 6.92 mV
+     - 8.7 mV
+   * - `cap_pair_mismatch`
+     - tt
+     - 0.0173 %
+     - 0.019 %
+     - 0.024 %
+   * - `divider_mismatch`
+     - tt
+     - 0.657 %
+     - 0.67 %
+     - 0.84 %
 
 Capacitance after extraction
 ----------------------------
