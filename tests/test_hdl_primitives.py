@@ -1,3 +1,4 @@
+import importlib
 import os
 import re
 import subprocess
@@ -5,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from blocks.gyrator import devices
 from jerboa import build_primitives
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,3 +121,29 @@ def test_block_netlist_has_one_instance_per_unit():
     found = instances(text)
     assert len(found) == sum(group.count for group in devices.OTA)
     assert not re.search(r"^\+.*\bm='[02-9]", text, re.M)
+
+
+# ARRAYS
+def array_netlist(owner, name, generator):
+    return hdl(f"import sys, hdl21 as h\nfrom {owner} import {name}\nfrom jerboa.hdl.arrays import {generator}\n"
+               f"h.netlist({generator}({name}), sys.stdout, fmt='spice')")
+
+
+@pytest.mark.parametrize("owner, name", [("blocks.gyrator.devices", "C_ARRAY"), ("jerboa.build_primitives", "CAP_PAIR")])
+def test_cap_array_names_every_plate_by_its_place(owner, name):
+    spec = getattr(importlib.import_module(owner), name)
+    expected = []
+    for row, col, member in spec.units():
+        nets = [member.a, member.b] if member else [spec.dummy, spec.dummy]
+        expected.append((f"x{member.name if member else 'dummy'}_r{row}c{col}", nets, "sky130_fd_pr__cap_mim_m3_1"))
+    assert instances(array_netlist(owner, name, "cap_array")) == expected
+
+
+def test_res_array_names_every_bar_by_its_place():
+    spec = devices.DIVIDER_ARRAY
+    found = instances(array_netlist("blocks.gyrator.devices", "DIVIDER_ARRAY", "res_array"))
+    assert [name for name, _, _ in found] == [f"x{name}_{place}" for place, name in enumerate(spec.row())]
+    assert {model for _, _, model in found} == {"sky130_fd_pr__res_xhigh_po_0p35"}
+    ends = {place: (first, second) for chain in spec.chains().values() for place, first, second in chain}
+    for place, (_, nets, _) in enumerate(found):
+        assert nets == [*ends.get(place, (spec.sub, spec.sub)), spec.sub]
