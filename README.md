@@ -27,6 +27,6 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and is run only through `signoff sim`, never by `make` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | interpreter choice for the virtual environments, the row-by-row comparison of two sign-offs and the CPU time by stage from process accounting |
-| `doc/` | the gyrator note and datasheet, sizing report, the design review table, the crossings note and the runtime record |
+| `doc/` | the gyrator note and datasheet, the arrays note, sizing report, the design review table, the crossings note and the runtime record |
 
 All netlists are written by Hdl21. No plain SPICE template is used for a cell.
