@@ -174,6 +174,57 @@ The sign-off runs each fault in a sub-run of its own with the cores divided amon
 
 Before the repair `c_error` ran `modes` at all five corners, about 2 600 s of one core.
 
+The array cells
+---------------
+
+The array part added five cells to the primitives sign-off with 17 own rows and the two layout faults, the own layout checks of every laid-out cell, and 232 tests. We ran `.ci/run` twice more in the same way: on a fresh clone of a2b1825 on all 8 cores, and on a fresh clone of 0fd2545, which differs from it in documents and tests only, under `taskset -c 0,1`. Both exited 0 with both sign-offs `SIGNOFF OPEN`, `faults` 2 of 2 in the primitives sign-off and 4 of 4 in the gyrator's, and both wrote the same `values.csv` for each sign-off. The stages are those above, and the primitives stage now holds the layouts, `make check-layout` and the primitives sign-off with its two faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - 8 cores, wall
+     - 8 cores, CPU
+     - 2 cores, wall
+     - 2 cores, CPU
+   * - install, two virtual environments
+     - 31 s
+     - 31 s
+     - 27 s
+     - 27 s
+   * - netlists and pytest
+     - 38 s
+     - 50 s
+     - 39 s
+     - 39 s
+   * - layouts, own layout checks, primitives sign-off
+     - 29 s
+     - 100 s
+     - 62 s
+     - 105 s
+   * - gyrator DRC, LVS, extraction and spec
+     - 221 s
+     - 1 609 s
+     - 786 s
+     - 1 528 s
+   * - faults of the gyrator
+     - 109 s
+     - 223 s
+     - 138 s
+     - 197 s
+   * - sizing and gm comparison
+     - 70 s
+     - 150 s
+     - 104 s
+     - 178 s
+   * - total
+     - 8 min 17 s
+     - 36.0 min
+     - 19 min 16 s
+     - 34.6 min
+
+The primitives stage went from about 10 s to about 100 s of CPU, within the plan's 3 minutes for the primitives sign-off with the array cells and their rows. Its longest ngspice run took 0.2 s. A run of `signoff run signoff/primitives.toml` alone, timed with `/usr/bin/time` on 8 cores in a tree equal to f520857, took 94 s of user time, 8 s of system time and 27 s of wall time, 15 s of it in the two faults, each of which builds every layout again and runs `make check-layout`. The gyrator stages did not change: the gyrator netlist and benches are the same, and the spec's CPU time moved by 5 % between the two runs.
+
 Agreement
 ---------
 
