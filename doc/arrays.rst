@@ -171,7 +171,7 @@ The primitives sign-off runs its own rows at tt, ss_cold and ff_hot on the extra
      -
      -
 
-The ratio of the two capacitors of `prim_cap_pair` after extraction is within 0.0004 % of 1 at every corner, and its σ over 30 seeds is 0.017 % against 0.019 % from the kit's plate mismatch. The divider reads vdiv/vdd = 0.36 × (1 + 0.031 %) at tt after extraction with the resistance of its wiring (`parasitics = "rc"`), where a hand calculation of the substrate coefficient of each bar at its own voltage gives +0.03 %. Its σ over 30 seeds is 0.77 %, 2.8 mV of `vcm`, against 0.67 % by hand.
+The ratio of the two capacitors of `prim_cap_pair` after extraction is within 0.0005 % of 1 at every corner, and its σ over 30 seeds is 0.017 % against 0.019 % from the kit's plate mismatch. The divider reads vdiv/vdd = 0.36 × (1 + 0.031 %) at tt after extraction with the resistance of its wiring (`parasitics = "rc"`), where a hand calculation of the substrate coefficient of each bar at its own voltage gives +0.03 %. Its σ over 30 seeds is 0.77 %, 2.8 mV of `vcm`, against 0.67 % by hand.
 
 The mismatch rows were run once more with 300 samples, `signoff sim signoff/primitives.toml BENCH --samples 300` at commit a2b1825, at ss_cold for the MOS primitives, where every 30-seed σ is largest, and at tt for the passives, whose kit mismatch has no corner term.
 
