@@ -29,6 +29,11 @@ def rect(cell, layer, x0, y0, x1, y1):
     return box
 
 
+def edges(box):
+    """Left, bottom, right and top of a box, in the order rect takes them."""
+    return box.left, box.bottom, box.right, box.top
+
+
 def positions(low, high, size, space):
     """Starts of as many cuts of `size` as fit in [low, high] at `space`, centred on the grid."""
     span = tech.snap(high - low)

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from jerboa import tech
-from jerboa.layout.common import Block, cuts, rect, via1
+from jerboa.layout.common import Block, cuts, edges, rect, via1
 
 RING_WIDTH = tech.snap(tech.LICON_SIZE + 2 * tech.LICON_TAP_ENCLOSURE_END)
 CLEARANCE = 0.3  # from the enclosed box, which already holds the implants and wells inside
@@ -52,14 +52,14 @@ def strip(cell, x0, y0, x1, y1, polarity):
     width = min(box.width(), box.height())
     if width < RING_WIDTH - 1e-9:
         raise ValueError(f"a tap strip must be at least {RING_WIDTH} um wide, got {width:g}")
-    rect(cell, tech.TAP, *_edges(box))
-    rect(cell, tech.LI1, *_edges(box))
-    met1 = rect(cell, tech.MET1, *_edges(box))
+    rect(cell, tech.TAP, *edges(box))
+    rect(cell, tech.LI1, *edges(box))
+    met1 = rect(cell, tech.MET1, *edges(box))
     grow = tech.IMPLANT_ENCLOSURE
-    rect(cell, tech.PSDM if polarity == "p" else tech.NSDM, *_edges(box.enlarged(grow, grow)))
+    rect(cell, tech.PSDM if polarity == "p" else tech.NSDM, *edges(box.enlarged(grow, grow)))
     if polarity == "n":
         grow = max(tech.NWELL_NTAP_ENCLOSURE, tech.snap_up((tech.NWELL_WIDTH - width) / 2))
-        rect(cell, tech.NWELL, *_edges(box.enlarged(grow, grow)))
+        rect(cell, tech.NWELL, *edges(box.enlarged(grow, grow)))
     inset = (width - tech.LICON_SIZE) / 2
     if box.width() >= box.height():
         zone = (box.left + tech.LICON_TAP_ENCLOSURE_END, box.bottom + inset,
@@ -70,10 +70,6 @@ def strip(cell, x0, y0, x1, y1, polarity):
     cuts(cell, tech.LICON1, *zone, tech.LICON_SIZE, tech.LICON_SPACE)
     cuts(cell, tech.MCON, *zone, tech.MCON_SIZE, tech.MCON_SPACE)
     return met1
-
-
-def _edges(box):
-    return box.left, box.bottom, box.right, box.top
 
 
 class Ring(Block):
@@ -108,9 +104,9 @@ def ring(cell, enclosed, net, polarity="p", clearance=CLEARANCE, width=RING_WIDT
     outer = inner.enlarged(width, width)
     sides = _side_boxes(outer, width)
     for side in sides:
-        rect(cell, tech.TAP, *_edges(side))
-        rect(cell, tech.LI1, *_edges(side))
-        rect(cell, tech.MET1, *_edges(side))
+        rect(cell, tech.TAP, *edges(side))
+        rect(cell, tech.LI1, *edges(side))
+        rect(cell, tech.MET1, *edges(side))
     for index, side in enumerate(sides):
         _contacts(cell, side, width, horizontal=index < 2)
 
@@ -118,10 +114,10 @@ def ring(cell, enclosed, net, polarity="p", clearance=CLEARANCE, width=RING_WIDT
     grow = tech.IMPLANT_ENCLOSURE
     implant = tech.PSDM if polarity == "p" else tech.NSDM
     for side in _side_boxes(outer.enlarged(grow, grow), width + 2 * grow):
-        rect(cell, implant, *_edges(side))
+        rect(cell, implant, *edges(side))
     if polarity == "n":
         grow = tech.NWELL_NTAP_ENCLOSURE
-        rect(cell, tech.NWELL, *_edges(outer.enlarged(grow, grow)))
+        rect(cell, tech.NWELL, *edges(outer.enlarged(grow, grow)))
     return Ring(cell, net, polarity, outer, inner, width)
 
 

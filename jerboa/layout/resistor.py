@@ -3,7 +3,7 @@ import klayout.db as db
 from jerboa import tech
 from jerboa.arrays import DUMMY, ResArray
 from jerboa.layout import guard
-from jerboa.layout.common import label, positions, rect, via1
+from jerboa.layout.common import edges, label, positions, rect, via1
 
 BOTTOM, TOP = 0, 1
 HEAD = tech.snap(tech.PREC_SLOT_LENGTH + tech.LICON_POLY_ENCLOSURE_END)  # poly past each end of the body
@@ -176,13 +176,13 @@ def res_array(layout, spec):
 
     # IMPLANTS AND MARKERS
     poly = db.DBox(0, -HEAD, (len(row) - 1) * pitch + spec.w, spec.l + HEAD)
-    rect(cell, tech.PSDM, *_edges(poly.enlarged(tech.PREC_PSDM_ENCLOSURE, tech.PREC_PSDM_ENCLOSURE)))
-    rect(cell, tech.NPC, *_edges(poly.enlarged(tech.PREC_NPC_ENCLOSURE, tech.PREC_NPC_ENCLOSURE)))
+    rect(cell, tech.PSDM, *edges(poly.enlarged(tech.PREC_PSDM_ENCLOSURE, tech.PREC_PSDM_ENCLOSURE)))
+    rect(cell, tech.NPC, *edges(poly.enlarged(tech.PREC_NPC_ENCLOSURE, tech.PREC_NPC_ENCLOSURE)))
     urpm = poly.enlarged(tech.URPM_ENCLOSURE, tech.URPM_ENCLOSURE)
     grow_x = max(0.0, tech.snap_up((tech.URPM_WIDTH - urpm.width()) / 2))
     grow_y = max(0.0, tech.snap_up((tech.URPM_WIDTH - urpm.height()) / 2))
     urpm = urpm.enlarged(grow_x, grow_y)
-    rect(cell, tech.URPM, *_edges(urpm))
+    rect(cell, tech.URPM, *edges(urpm))
 
     # STRAPS
     straps = {}
@@ -194,7 +194,7 @@ def res_array(layout, spec):
             spans.append((min(low for low, _ in ranges), max(high for _, high in ranges)))
         for net, (low, high), track in zip(nets, spans, assign_tracks(spans, tech.MET2_SPACE)):
             box = _track_box(side, track, low, high, spec.l)
-            rect(cell, tech.MET2, *_edges(box))
+            rect(cell, tech.MET2, *edges(box))
             for head in heads[side][net]:
                 _drop(cell, head, box)
             straps.setdefault(net, box)
@@ -227,6 +227,3 @@ def res_array(layout, spec):
             raise ValueError(f"{spec.name}: port {net} reaches no bar")
     return cell
 
-
-def _edges(box):
-    return box.left, box.bottom, box.right, box.top
