@@ -14,7 +14,7 @@ Bad parameters raise an error: no units, counts that admit no pattern, a plate b
 Drawing
 -------
 
-A capacitor unit is a capm plate on a met3 bottom plate 0.14 µm larger, with via3 inside the capm up to a met4 top plate. Each top plate has the same met4 stub to a met5 track of its net, and each bottom plate the same met3 stub to a met4 track in the channel right of its column. Top nets alternate between tracks above and below their row and are joined on met4 at opposite sides, so no two top nets cross, and the bottom tracks are joined on met3 below the array. A second bottom track on the left mirrors the right one, which brought the wiring of the two capacitors of the example from 1.6 fF apart to 0.009 fF. Dummies tie both plates to their net. Nothing is drawn below met3, so an array can sit over cells that are routed in met1 and met2 only. The column pitch comes from Magic's 1.34 µm between a capm and met3 of another plate, which the kit's KLayout deck does not check.
+A capacitor unit is a capm plate on a met3 bottom plate 0.14 µm larger, with via3 inside the capm up to a met4 top plate. Each top plate has the same met4 stub to a met5 track of its net, and each bottom plate the same met3 stub to a met4 track in the channel right of its column. Top nets alternate between tracks above and below their row and are joined on met4 at opposite sides, so no two top nets cross, and the bottom tracks are joined on met3 below the array. A second bottom track on the left mirrors the right one, so that the first and the last column see the same wiring, and the two capacitors of the example agree after extraction within the 0.0005 % given under Rows. Dummies tie both plates to their net. Nothing is drawn below met3, so an array can sit over cells that are routed in met1 and met2 only. The column pitch comes from Magic's 1.34 µm between a capm and met3 of another plate, which the kit's KLayout deck does not check.
 
 A resistor unit is a poly bar whose body lies under the POLYRES marker, the model's l, with a head of 2.08 µm at each end holding one licon slot of 0.19 × 2.0 µm. The bars stand at a 0.70 µm pitch, set by licon.2c between slots. Each head has a met1 riser to a met2 strap, and straps of different members that overlap go on separate met2 tracks. Dummies and heads on the substrate net run in met1 straight to a p+ guard ring round the whole array, which ties the bar bodies to `vss`. The array uses met1 and met2 only, so a capacitor array can sit above it.
 
@@ -55,7 +55,7 @@ Cells
      - 4 × 4 checkerboard in a ring of 20 dummies on `com`
      - 89.1 × 101.4 µm, 9 030 µm²
 
-`prim_cap_pair` is the library's example of a ratio. It first had 5 µm plates, whose wiring between `a` and `com` came to 3.8 % of the plates at tt, past the 2 % that its rows allow, and then 10 µm plates, where it read 2.06 % at ff_hot. It now uses the plate of C. All five cells pass DRC in Magic and in the kit's KLayout deck, LVS and extraction in `signoff/primitives.toml`. LVS merges the series bars and the parallel plates and drops the shorted dummies, so it compares one device per member and cannot see a chain joined in the wrong order. `tests/test_resistor_array.py` traces every head to its net for that.
+`prim_cap_pair` is the library's example of a ratio. In runs of the primitives sign-off made outside the repository while the cell was drawn, 5 µm plates left wiring between `a` and `com` of 3.8 % of the plates at tt, past the 2 % that its rows allow, and 10 µm plates 2.06 % at ff_hot, each with the extraction's plate term taken off as in the stand-in test below. It now uses the plate of C. All five cells pass DRC in Magic and in the kit's KLayout deck, LVS and extraction in `signoff/primitives.toml`. LVS merges the series bars and the parallel plates and drops the shorted dummies, so it compares one device per member and cannot see a chain joined in the wrong order. `tests/test_resistor_array.py` traces every head to its net for that.
 
 The gyrator schematic still draws these units from the same table entries as plain instances. The top cell will place the cells, and the schematic will then instantiate them.
 
