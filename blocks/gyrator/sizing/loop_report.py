@@ -202,26 +202,27 @@ def loop_sections(args, corners):
         " the open-pin runs below"
     )
 
-    # OPEN PIN ON THE SCHEMATIC
+    # OPEN PIN ON THE EXTRACTED OTA AND BIAS
     conditions = openpin.lock_conditions(corners, passives.passive_corners()) + openpin.CROSSINGS
     pins = openpin.run(conditions, args.netlists, args.build, workers=args.workers)
     lines += [
         "",
-        "OPEN PIN, the schematic with every bar at its full drift: loss at the resonance of L with in open, and buffer gain peaking",
-        f"  {'condition':<14}{'ibias':>6}{'f_res':>8}{'Re Y':>9}{'vcm':>7}{'vcm1':>7}{'vrd':>7}",
-        f"  {'':<14}{'uA':>6}{'MHz':>8}{'nS':>9}",
+        "OPEN PIN, the schematic on the extracted ota and bias: loss at the resonance of L with in open, and buffer gain peaking",
+        f"  {'condition':<14}{'bars':>6}{'ibias':>6}{'f_res':>8}{'Re Y':>9}{'vcm':>7}{'vcm1':>7}{'vrd':>7}",
+        f"  {'':<14}{'':>6}{'uA':>6}{'MHz':>8}{'nS':>9}",
     ]
     for pin in pins:
         lines.append(
-            f"  {pin.condition:<14}{pin.ibias * 1e6:>6.3g}{pin.frequency / 1e6:>8.3f}{pin.conductance * 1e9:>9.0f}"
+            f"  {pin.condition:<14}{pin.bars:>6}{pin.ibias * 1e6:>6.3g}{pin.frequency / 1e6:>8.3f}{pin.conductance * 1e9:>9.0f}"
             + "".join(f"{pin.peaking[name]:>7.3f}" for name, _ in openpin.BUFFERS)
         )
+    lines.append("  flat: the simulator's res_xhigh_po bodies; drift: every body at the kit's whole coefficient")
     worst_pin = openpin.least_conductance(pins)
     outcomes.append(Outcome("open pin loss at resonance", worst_pin.passed,
-                            f"{worst_pin.conductance * 1e9:.0f} nS at {worst_pin.condition} {worst_pin.ibias * 1e6:g} uA, least {openpin.CONDUCTANCE_MIN * 1e9:.0f} nS"))
+                            f"{worst_pin.conductance * 1e9:.0f} nS at {worst_pin.condition} {worst_pin.bars} {worst_pin.ibias * 1e6:g} uA, least {openpin.CONDUCTANCE_MIN * 1e9:.0f} nS"))
     peak = openpin.worst_peaking(pins)
     outcomes.append(Outcome("buffer gain peaking", peak[2] <= openpin.PEAKING_MAX,
-                            f"{peak[2]:.3f} on {peak[1]} at {peak[0].condition} {peak[0].ibias * 1e6:g} uA, most {openpin.PEAKING_MAX:g}"))
+                            f"{peak[2]:.3f} on {peak[1]} at {peak[0].condition} {peak[0].bars} {peak[0].ibias * 1e6:g} uA, most {openpin.PEAKING_MAX:g}"))
 
     # MODEL TABLES
     worst_q = []
@@ -270,7 +271,7 @@ def loop_sections(args, corners):
     drawn = loop.run_gyrator(tt, netlist, case.ibias, short_rz=False, build=args.build)
     hand_current = loop.branch_sum(run, tt.vdd)
     tt_low = next(item for item in cases if item.corner == "tt" and item.ibias == min(loop.IBIAS_POINTS))
-    simulated_pin = next(pin for pin in pins if pin.condition == "tt" and pin.ibias == min(loop.IBIAS_POINTS))
+    simulated_pin = next(pin for pin in pins if pin.condition == "tt" and pin.bars == "flat" and pin.ibias == min(loop.IBIAS_POINTS))
     comparisons = [
         ("open-pin resonance at 1 uA", loop.stability(tt_low).open_resonance / 1e3, simulated_pin.frequency / 1e3, RESONANCE_TOLERANCE, "kHz"),
         ("L positive", positive.inductance * 1e3, middle["l_pos_mh"][0], L_TOLERANCE, "mH"),
