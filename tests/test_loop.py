@@ -101,10 +101,10 @@ def test_size_rz_picks_the_shortest_bar_that_holds():
     lengths = loop_report.RZ_LENGTHS
     sized = loop.size_rz(cases, lengths)
     assert sized is not None
-    assert loop.least_margin(cases, sized).margin >= loop.FIRST_NEGATIVE_MARGIN
+    assert loop.least_margin(cases, sized, damped=False).margin >= loop.FIRST_NEGATIVE_MARGIN
     shorter = [length for length in lengths if length < sized]
     if shorter:
-        assert loop.least_margin(cases, max(shorter)).margin < loop.FIRST_NEGATIVE_MARGIN
+        assert loop.least_margin(cases, max(shorter), damped=False).margin < loop.FIRST_NEGATIVE_MARGIN
     assert loop.size_rz(cases, lengths, margin=1e6) is None
 
 
@@ -269,3 +269,19 @@ def test_corner_header_loads_the_passive_levels():
     assert any(line.endswith("res_low__cap_low__lin.spice") for line in lines)
     with pytest.raises(SizingError):
         kit.corner_header("ff", 125.0, 1.62, "lowest", "low")
+
+
+def test_pin_branch_is_cin_behind_rin():
+    s = 2j * math.pi * 1e6
+    bare = loop.pin_branch(loop.Passives(c=5e-12, rd=4e6, rz=0.0, cin=1e-12), s)
+    assert bare == pytest.approx(s * 1e-12)
+    parts = loop.Passives(c=5e-12, rd=4e6, rz=0.0, cin=1e-12, rin=72e3)
+    omega_cr = 2 * math.pi * 1e6 * 1e-12 * 72e3
+    loss = (2 * math.pi * 1e6 * 1e-12) ** 2 * 72e3 / (1 + omega_cr ** 2)
+    assert loop.pin_branch(parts, s).real == pytest.approx(loss)
+    assert loop.pin_branch(parts, s).imag == pytest.approx(2 * math.pi * 1e6 * 1e-12 / (1 + omega_cr ** 2))
+
+
+def test_rin_damps_the_loop_that_sizes_rz():
+    slow = case("slow", 20e-9)
+    assert loop.stability(slow, 0.6, damped=False).margin < loop.stability(slow, 0.6).margin

@@ -46,6 +46,7 @@ TOLERANCES = {
     "gm_mismatch": (IDENTICAL, 0),
     "gm_mismatch_high": (IDENTICAL, 0),
     "startup": (IDENTICAL, 0),
+    "open_pin": (IDENTICAL, 0),
     "area": (IDENTICAL, 0),
 }
 

@@ -173,6 +173,7 @@ class Instance:
 RD_BAR = Bar(69.5)  # about 512 kohm
 DIVIDER_BAR = Bar(9.8)  # about 72 kohm
 RZ_BAR = Bar(2.7)  # about 19.6 kohm, the shortest the sizing allows
+RIN_BAR = DIVIDER_BAR  # about 72 kohm, in series with cin
 C_PLATE = Plate(12.35, 12.35)  # about 0.31 pF
 
 # BUFFERS
@@ -239,13 +240,16 @@ GYRATOR_DEVICES = (
 GYRATOR_CHAINS = (
     Chain("rd", RD_BAR, 8, "c", "vrd"),
     Chain("rz", RZ_BAR, 1, "c", "cz"),
+    Chain("rin", RIN_BAR, 1, "in", "cinz"),
     Chain("divider_top", DIVIDER_BAR, 16, "vdd", "vdiv"),
     Chain("divider_bottom", DIVIDER_BAR, 9, "vdiv", "vss"),
     Chain("reference_r", RD_BAR, 5, "vbr", "vss"),
 )
 
-# cin lowers the resonance of L with the open pin to where the loss is still positive in every corner
-GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"), Bank("cin", C_PLATE, 4, "in", "vss"))
+# cin sits behind rin, so the resonance of L with the open pin sees the loss of rin. The extracted otas and
+# the inductive output of the reference buffers take the loss of the loop below zero there at some crossings,
+# and rin keeps it positive while adding little at 100 kHz, where it grows with the square of frequency.
+GYRATOR_BANKS = (Bank("c", C_PLATE, 16, "cz", "vss"), Bank("cin", C_PLATE, 3, "cinz", "vss"))
 
 
 # PASSIVE CELLS

@@ -1,4 +1,5 @@
 import cmath
+import dataclasses
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -156,6 +157,7 @@ class Passives:
     rd: float
     rz: float
     cin: float = 0.0
+    rin: float = 0.0
 
 
 def chain(name):
@@ -175,7 +177,9 @@ def loop_passives(res, cap, temp, coefficient, rz_length=None):
     rz = passives.chain_resistance(rz_length or rz_chain.unit.l, rz_chain.count, res, temp, coefficient)
     pin = bank("cin")
     cin = pin.count * passives.plate_capacitance(pin.unit.w, pin.unit.l, cap)
-    return Passives(c, rd, rz, cin)
+    rin_chain = chain("rin")
+    rin = passives.chain_resistance(rin_chain.unit.l, rin_chain.count, res, temp, coefficient)
+    return Passives(c, rd, rz, cin, rin)
 
 
 # ADMITTANCE MODEL
@@ -183,7 +187,7 @@ def input_impedance(mode, ota1, ota2, parts, frequency, reference_tau=0.0):
     """Zin of the block from the thesis's non-ideal admittance, with the ota data in place of gm.
 
     c carries C behind Rz, RD, the output of OTA1 and the inn gate of OTA2. in carries the output of
-    OTA2, the gate OTA1 senses it with and cin; the schematic has no wiring. Each ota lags once more by the
+    OTA2, the gate OTA1 senses it with and cin behind rin; the schematic has no wiring. Each ota lags once more by the
     reference coupling, a pole at 1/reference_tau.
     """
     if mode not in ("positive", "negative"):
@@ -197,7 +201,7 @@ def input_impedance(mode, ota1, ota2, parts, frequency, reference_tau=0.0):
         + ota1.admittance_at("out", frequency)
         + ota2.admittance_at("inn", frequency)
     )
-    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + s * parts.cin
+    y_in = ota2.admittance_at("out", frequency) + ota1.admittance_at(sense, frequency) + pin_branch(parts, s)
     return 1 / (y_in - coupling * ota1.transfer_at(sense, frequency) * ota2.transfer_at("inn", frequency) / y_c)
 
 
@@ -243,10 +247,16 @@ def series_resistance(gm1, gm2, rd):
 
 
 # OPEN-PIN RESONANCE AND RZ
+def pin_branch(parts, s):
+    """Admittance of cin behind rin."""
+    return s * parts.cin / (1 + s * parts.cin * parts.rin)
+
+
 def pin_capacitance(data, parts, frequency=FREQUENCY):
     """What in carries of its own in positive mode: OTA2's output, OTA1's sensing gate and cin."""
-    admittance = data.admittance_at("out", frequency) + data.admittance_at("inp", frequency)
-    return admittance.imag / (2 * math.pi * frequency) + parts.cin
+    s = 2j * math.pi * frequency
+    admittance = data.admittance_at("out", frequency) + data.admittance_at("inp", frequency) + pin_branch(parts, s)
+    return admittance.imag / (2 * math.pi * frequency)
 
 
 def resonance(inductance, capacitance):
@@ -277,24 +287,27 @@ class Stability:
         return self.first_negative / self.open_resonance
 
 
-def stability(case, rz_length=None, coefficient="full"):
+def stability(case, rz_length=None, coefficient="full", damped=True):
+    """The first negative loss against the open-pin resonance; damped=False takes Rin out, leaving the loop's own loss."""
     parts = loop_passives(case.res, case.cap, case.temp, coefficient, rz_length)
+    if not damped:
+        parts = dataclasses.replace(parts, rin=0.0)
     inductance = zin_point(case.corner, case.ibias, "positive", case.data, parts, case.reference_tau).inductance
     found = first_negative(case.data, parts, reference_tau=case.reference_tau)
     return Stability(case, found, resonance(inductance, pin_capacitance(case.data, parts)))
 
 
-def least_margin(cases, rz_length=None, coefficient="full"):
-    results = [stability(case, rz_length, coefficient) for case in cases]
+def least_margin(cases, rz_length=None, coefficient="full", damped=True):
+    results = [stability(case, rz_length, coefficient, damped) for case in cases]
     if not results:
         raise SizingError("no loop cases")
     return min(results, key=lambda result: result.margin)
 
 
 def size_rz(cases, lengths, margin=FIRST_NEGATIVE_MARGIN):
-    """Shortest Rz bar whose first negative loss lies margin times above the open-pin resonance everywhere."""
+    """Shortest Rz bar whose loop, without Rin, first loses margin times above the open-pin resonance everywhere."""
     for length in sorted(lengths):
-        if least_margin(cases, length).margin >= margin:
+        if least_margin(cases, length, damped=False).margin >= margin:
             return length
     return None
 

@@ -185,11 +185,11 @@ def loop_sections(args, corners):
     # RZ
     sized = loop.size_rz(cases, RZ_LENGTHS)
     design = loop.chain("rz").unit.l
-    lines += ["", f"RZ, first negative loss at least {loop.FIRST_NEGATIVE_MARGIN:g} times the open-pin resonance, full drift"]
+    lines += ["", f"RZ, first negative loss of the loop without Rin at least {loop.FIRST_NEGATIVE_MARGIN:g} times the open-pin resonance, full drift"]
     for length in RZ_LENGTHS:
         if length not in (sized, design) and not (sized and abs(length - sized) < 0.35):
             continue
-        result = loop.least_margin(cases, length)
+        result = loop.least_margin(cases, length, damped=False)
         nominal = passives.chain_resistance(length, loop.chain("rz").count, "nominal", 27.0, "full")
         lines.append(
             f"  bar {length:4.1f} um ({nominal / 1e3:5.1f} kohm at tt): least margin {result.margin:5.2f} at "
