@@ -116,7 +116,7 @@ At 2.67 µA the compliance lies 0.38 V above the pin voltage that the block sets
 Runs
 ----
 
-Every figure in this note comes from one of these commands, run from the root of the repository on 2026-12-25 with signoff 1.6c and ngspice-45, one thread per run, on the schematic in which OTA2 senses `c` against `vcm` and OTA1 has the second reference buffer. The exceptions are the ss_cold run with the ideal source, which is the `zin` run of `make signoff-gyrator`, and the lock-corner figures quoted from the note Gyrator at schematic level. A first set of the same runs on the schematic before that change gave the same figures within 0.02 in Q, 0.01° in phase and 0.01 in `q_modes`, while `settled_mv` was then taken against the second reference.
+The results below come from these commands, run from the root of the repository on 2026-12-26 with signoff 1.6c and ngspice-45, one thread per run, on the schematic with `cin` behind Rin. The exceptions are the ss_cold run with the ideal source, which is the `zin` run of `make signoff-gyrator`, and the lock-corner figures quoted from the note Gyrator at schematic level. The source compliance and the comparison with and without `noopiter` below were run on 2026-12-25 on the schematic before Rin, which carries no DC.
 
 .. code-block:: sh
 
@@ -174,62 +174,62 @@ ss_cold_nominal   `q`               7.95    2.67 µA       positive  2.95
 ss_cold_nominal   `phase_positive`  82.83   2.67 µA       positive  2.83
 ss_cold_nominal   `phase_negative`  −97.13  2.67 µA       negative  2.87
 ss_cold_nominal   `current`         41.62   2.67 µA       positive  18.38
-ss_cold_nominal   `tuning_range`    6.63    1 to 2.67 µA  negative  2.63
-ss_cold_nominal   `q_modes`         1.043   1 µA          both      0.057
-ss_cold_nominal   `zin_settled`     0.161   1.835 µA      negative  1.839
+ss_cold_nominal   `tuning_range`    6.65    1 to 2.67 µA  negative  2.65
+ss_cold_nominal   `q_modes`         1.044   1 µA          both      0.056
+ss_cold_nominal   `zin_settled`     0.144   2.67 µA       negative  1.856
 ss_cold_1v98      `q`               7.85    2.67 µA       positive  2.85
 ss_cold_1v98      `phase_positive`  82.74   2.67 µA       positive  2.74
-ss_cold_1v98      `phase_negative`  −97.21  2.67 µA       negative  2.79
+ss_cold_1v98      `phase_negative`  −97.20  2.67 µA       negative  2.80
 ss_cold_1v98      `current`         43.19   2.67 µA       positive  16.81
-ss_cold_1v98      `tuning_range`    6.57    1 to 2.67 µA  negative  2.57
-ss_cold_1v98      `q_modes`         1.053   1 µA          both      0.047
+ss_cold_1v98      `tuning_range`    6.59    1 to 2.67 µA  negative  2.59
+ss_cold_1v98      `q_modes`         1.057   1 µA          both      0.043
 ss_cold_1v98      `zin_settled`     0.129   2.67 µA       negative  1.871
 ff_hot_1v62       `q`               7.52    2.67 µA       positive  2.52
 ff_hot_1v62       `phase_positive`  82.42   2.67 µA       positive  2.42
 ff_hot_1v62       `phase_negative`  −97.50  2.67 µA       negative  2.50
 ff_hot_1v62       `current`         48.31   2.67 µA       negative  11.69
-ff_hot_1v62       `tuning_range`    6.23    1 to 2.67 µA  negative  2.23
-ff_hot_1v62       `q_modes`         1.056   1 µA          both      0.044
-ff_hot_1v62       `zin_settled`     0.190   2.67 µA       positive  1.810
+ff_hot_1v62       `tuning_range`    6.25    1 to 2.67 µA  negative  2.25
+ff_hot_1v62       `q_modes`         1.055   1 µA          both      0.045
+ff_hot_1v62       `zin_settled`     0.199   2.67 µA       negative  1.801
 ss_cold_low       `q`               7.45    2.67 µA       positive  2.45
 ss_cold_low       `phase_positive`  82.35   2.67 µA       positive  2.35
 ss_cold_low       `phase_negative`  −97.62  2.67 µA       negative  2.38
-ss_cold_low       `current`         42.71   2.67 µA       positive  17.29
-ss_cold_low       `tuning_range`    6.65    1 to 2.67 µA  negative  2.65
-ss_cold_low       `q_modes`         1.035   1 µA          both      0.065
-ss_cold_low       `zin_settled`     0.155   1.835 µA      negative  1.845
-ff_hot_high       `q`               8.17    2.67 µA       positive  3.17
+ss_cold_low       `current`         42.71   2.67 µA       negative  17.29
+ss_cold_low       `tuning_range`    6.67    1 to 2.67 µA  negative  2.67
+ss_cold_low       `q_modes`         1.033   1 µA          both      0.067
+ss_cold_low       `zin_settled`     0.095   1 µA          negative  1.905
+ff_hot_high       `q`               8.16    2.67 µA       positive  3.16
 ff_hot_high       `phase_positive`  83.02   2.67 µA       positive  3.02
 ff_hot_high       `phase_negative`  −96.89  2.67 µA       negative  3.11
 ff_hot_high       `current`         48.11   2.67 µA       negative  11.89
-ff_hot_high       `tuning_range`    6.20    1 to 2.67 µA  negative  2.20
-ff_hot_high       `q_modes`         1.082   1 µA          both      0.018
-ff_hot_high       `zin_settled`     0.128   1.835 µA      negative  1.872
-ss_cold (ideal)   `q`               7.86    2.67 µA       positive  2.86
-ss_cold (ideal)   `phase_positive`  82.75   2.67 µA       positive  2.75
+ff_hot_high       `tuning_range`    6.24    1 to 2.67 µA  negative  2.24
+ff_hot_high       `q_modes`         1.089   1 µA          both      0.011
+ff_hot_high       `zin_settled`     0.102   2.67 µA       positive  1.898
+ss_cold (ideal)   `q`               7.85    2.67 µA       positive  2.85
+ss_cold (ideal)   `phase_positive`  82.74   2.67 µA       positive  2.74
 ss_cold (ideal)   `phase_negative`  −97.20  2.67 µA       negative  2.80
-ss_cold (ideal)   `current`         40.81   2.67 µA       positive  19.19
-ss_cold (ideal)   `tuning_range`    6.61    1 to 2.67 µA  negative  2.61
-ss_cold (ideal)   `q_modes`         1.053   1 µA          both      0.047
-ss_cold (ideal)   `zin_settled`     0.182   1.835 µA      negative  1.818
-ss_cold (source)  `q`               7.86    2.67 µA       positive  2.86
-ss_cold (source)  `phase_positive`  82.75   2.67 µA       positive  2.75
+ss_cold (ideal)   `current`         40.81   2.67 µA       negative  19.19
+ss_cold (ideal)   `tuning_range`    6.63    1 to 2.67 µA  negative  2.63
+ss_cold (ideal)   `q_modes`         1.057   1 µA          both      0.043
+ss_cold (ideal)   `zin_settled`     0.109   1 µA          negative  1.891
+ss_cold (source)  `q`               7.85    2.67 µA       positive  2.85
+ss_cold (source)  `phase_positive`  82.74   2.67 µA       positive  2.74
 ss_cold (source)  `phase_negative`  −97.20  2.67 µA       negative  2.80
-ss_cold (source)  `current`         40.80   2.67 µA       positive  19.20
-ss_cold (source)  `tuning_range`    6.60    1 to 2.67 µA  negative  2.60
-ss_cold (source)  `q_modes`         1.053   1 µA          both      0.047
-ss_cold (source)  `zin_settled`     0.182   1.835 µA      negative  1.818
+ss_cold (source)  `current`         40.80   2.67 µA       negative  19.20
+ss_cold (source)  `tuning_range`    6.62    1 to 2.67 µA  negative  2.62
+ss_cold (source)  `q_modes`         1.057   1 µA          both      0.043
+ss_cold (source)  `zin_settled`     0.109   1 µA          negative  1.891
 ================  ================  ======  ============  ========  ======
 
 No crossing misses a row, and neither does the run with the transistor source. Some rows are worse at a crossing than at any lock corner (Gyrator at schematic level, section Results on the schematic).
 
-- At ss_cold_low and 2.67 µA, Q is 7.45 against 7.77 at ff_hot, and the phases are 82.36° and −97.61° against 82.66° and −97.27°. The ff_hot_1v62 crossing lies between the two, with Q of 7.52. Low passives lower both C and RD, and with them Qs = ω·C·RD.
-- At ff_hot_high and 1 µA, `q_modes` is 1.082 against 1.055 at ff_hot. That is 0.018 inside its limit and the least margin of all runs. The row follows `cin`, which adds to L in positive mode and takes from it in negative mode (same note, section Known weaknesses), and high capacitors make `cin` larger.
-- At ff_hot_1v62, `settled_mv` reaches 0.190 mV against 0.182 mV at ss_cold, far inside its limit.
+- At ss_cold_low and 2.67 µA, Q is 7.45 against 7.76 at ff_hot, and the phases are 82.35° and −97.62° against 82.66° and −97.28°. The ff_hot_1v62 crossing lies between the two, with Q of 7.52. Low passives lower both C and RD, and with them Qs = ω·C·RD.
+- At ff_hot_high and 1 µA, `q_modes` is 1.089 against 1.057 at ss_cold. That is 0.011 inside its limit and the least margin of all runs. The row follows `cin`, which adds to L in positive mode and takes from it in negative mode, and the loss of Rin at 100 kHz, which lowers Q in positive mode and raises it in negative mode (same note, section Open pin). High capacitors make `cin` larger.
+- At ff_hot_1v62, `settled_mv` reaches 0.199 mV against 0.140 mV at ff_hot, far inside its limit.
 
 The highest current is 48.31 µA at ff_hot_1v62, below the 51.47 µA of ff_hot.
 
-With the transistor source at ss_cold, every judged figure stays within 0.2 % of the run with the ideal source, and `settled_mv` within 0.0001 mV. The largest change is −0.17 % in `l_ratio` in both modes, which follows the delivered current. `itotal_ua` is 40.80 µA against 40.81 µA. Both devices of the output branch stay in saturation with more than 120 mV of margin.
+With the transistor source at ss_cold, every judged figure stays within 0.2 % of the run with the ideal source, and `settled_mv` within 0.001 mV. The largest change is −0.17 % in `l_ratio` in both modes, which follows the delivered current. `itotal_ua` is 40.80 µA against 40.81 µA. Both devices of the output branch stay in saturation with more than 120 mV of margin.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Gyrator datasheet
 =================
 
-The `gyrator` is a grounded synthetic inductor between `in` and `vss`, L = C/(gm1·gm2), with C of 5 pF and gm set by `ibias`. `mode` selects +L or −L. The block is a schematic of kit devices only and is not laid out yet, so every figure below is a simulation of the schematic. Unless a line says otherwise, a figure comes from `make signoff-gyrator` at the five lock corners (tt; ss at 1.62 V and −40 °C with high passives; ff at 1.98 V and 125 °C with low passives; sf; fs), with the simulator's flat res_xhigh_po bodies. Figures marked "full drift" come from `make sizing`, which carries the whole temperature coefficient of the bars (the sizing report).
+The `gyrator` is a grounded synthetic inductor between `in` and `vss`, L = C/(gm1·gm2), with C of 5 pF and gm set by `ibias`. `mode` selects +L or −L. The block is a schematic of kit devices only and is not laid out yet, so every figure below is a simulation of the schematic. Unless a line says otherwise, a figure comes from `make signoff-gyrator` at the five lock corners (tt; ss at 1.62 V and −40 °C with high passives; ff at 1.98 V and 125 °C with low passives; sf; fs), with the simulator's flat res_xhigh_po bodies. Figures marked "full drift" come from `make sizing`, which carries the whole temperature coefficient of the bars (the sizing report). Figures from `zin_tc` restore the drift of RD alone.
 
 Pins
 ----
@@ -70,25 +70,25 @@ Characteristics
      - at 2.67 µA
      - note
    * - L in positive mode
-     - 31.9 mH (sf) to 38.5 mH (ff_hot)
-     - 4.91 mH (ss_cold) to 5.91 mH (ff_hot)
+     - 31.8 mH (sf) to 38.4 mH (ff_hot)
+     - 4.91 mH (ss_cold) to 5.90 mH (ff_hot)
      - at 100 kHz; 10.2 mH to 12.0 mH at 1.835 µA
    * - L in negative mode
-     - 30.5 mH (sf) to 36.6 mH (ff_hot)
-     - 4.85 mH (ss_cold) to 5.86 mH (ff_hot)
+     - 30.6 mH (sf) to 36.8 mH (ff_hot)
+     - 4.86 mH (ss_cold) to 5.86 mH (ff_hot)
      - `cin` adds to L in one mode and takes from it in the other
    * - tuning ratio, L at 1 µA over L at 2.67 µA
      - 6.10 (sf) to 6.88 (ss_cold)
      -
      - each mode
    * - Q at 100 kHz
-     - 8.11 (ss_cold) to 8.96 (fs)
+     - 8.09 (ss_cold) to 8.96 (fs)
      - 7.76 (ff_hot) to 8.22 (fs)
-     - both modes; 6.56 at ff_hot and 2.67 µA with the full drift of the bars (`zin_tc`)
+     - both modes; 6.57 at ff_hot and 2.67 µA with RD's drift restored (`zin_tc`, which restores RD's drift alone)
    * - phase at 100 kHz
      - 82.66° to 83.29° and −97.28° to −96.37° over every point
      -
-     - 81.34° and −98.58° at ff_hot with the full drift
+     - 81.34° and −98.59° at ff_hot with RD's drift restored (`zin_tc`)
    * - VDD current plus `ibias`
      - 18.8 µA (ss_cold) to 28.0 µA (ff_hot)
      - 40.8 µA (ss_cold) to 51.5 µA (ff_hot)
@@ -101,16 +101,20 @@ Characteristics
      - 17.0 µs (ff_hot) to 28.2 µs (ss_cold)
      - 16.6 µs to 27.3 µs
      - 31.5 µs at ss_cold with the full drift
+   * - conductance of `in` at its open-pin resonance
+     - 481 nS (ff_hot) to 4.37 µS (ss_cold) at 0.68 MHz to 0.84 MHz
+     - 4.54 µS (ff_hot) to 10.8 µS (ss_cold) at 2.0 MHz to 3.8 MHz
+     - positive mode, `in` open, extracted `ota` and `bias`, flat and drifting bars (`open_pin`); above zero the pin rings down
    * - DC current into `in` for 1 % of L
-     - 0.0710 µA (ff_hot) to 0.0756 µA (sf)
+     - 0.0712 µA (ff_hot) to 0.0759 µA (sf)
      - 0.201 µA (ff_hot) to 0.211 µA (tt, fs)
      - positive mode (`dcrange`)
    * - DC current out of `in` for 1 % of L
-     - 0.226 µA (ss_cold) to 0.263 µA (ff_hot)
+     - 0.227 µA (ss_cold) to 0.263 µA (ff_hot)
      - 0.594 µA (ss_cold) to 0.708 µA (ff_hot)
      - L is not even in the current
    * - amplitude at `in` for 1 % of L
-     - 5.18 mV (ss_cold) to 6.25 mV (ff_hot)
+     - 5.19 mV (ss_cold) to 6.26 mV (ff_hot)
      - 2.16 mV (ss_cold) to 2.80 mV (ff_hot)
      - 100 kHz, positive mode (`swing`)
    * - `c` − `vcm`, positive mode, 300 samples at tt
@@ -192,6 +196,6 @@ A change of `mode` asks the servo for a step of its level of about twice the off
 Limits of these figures
 -----------------------
 
-- The block is not laid out, and no figure is taken after extraction.
-- The simulator keeps the body of a res_xhigh_po bar at its 27 °C value, so only the rows marked "full drift" see the temperature coefficient of RD and Rz. Rs and C·RD at the full drift come from the sizing, not from a bench.
+- The block is not laid out. Only the open-pin figures place the extracted `ota` and `bias` in the schematic.
+- The simulator keeps the body of a res_xhigh_po bar at its 27 °C value. The `zin_tc` figures restore RD's drift alone, and the `open_pin` row and the rows marked "full drift" restore that of every bar. Rs and C·RD at the full drift come from the sizing, not from a bench.
 - Negative mode was run with mismatch only through the planted offsets above, and the 300-sample run covers positive mode only. A negative-mode sample needs the search transient and two ops, and no such run has been made.

@@ -123,8 +123,8 @@ Review of the revision after the first cells (R13 to R16)
    * - R13
      - Rz sized from a run with ideal passives under-compensates at ff_hot.
      - high
-     - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag: the shortest bar whose first negative loss in positive mode lies 1.5 times above the resonance of L with the open pin at every corner and tuning point (1.9 µm). The model carries the reference lag at 100 kHz only and is a lower bound (finding C2). The drawn bar of 2.7 µm (19.6 kΩ at tt, about the plan's 19 kΩ) is set by runs of the schematic with every bar at its full drift, in which a 2.2 µm bar left −295 nS at ff 125 °C 1.62 V and 2.67 µA (run outside the repository). `cin`, four plates at `in`, keeps the open-pin resonance low (finding C1).
-     - `make sizing` (Rz section, which fails if the drawn bar is shorter than the model's, and the open-pin table, least 360 nS against 50 nS at ff 125 °C 1.62 V and 1 µA); `tests/test_loop.py`; `load_stability` (at most 0.039) and the `q` row at the highest `ibias` on the schematic.
+     - `make sizing` sizes Rz from the thesis admittance with the simulated OTA data (transfer and terminal admittances against frequency), the passives of each lock corner, the full drift of RD and Rz and the reference-coupling lag: the shortest bar whose first negative loss in positive mode, without Rin, lies 1.5 times above the resonance of L with the open pin at every corner and tuning point (2.0 µm). The model carries the reference lag at 100 kHz only and is a lower bound (finding C2). The drawn bar of 2.7 µm (19.6 kΩ at tt, about the plan's 19 kΩ) is set by runs of the schematic with every bar at its full drift, in which a 2.2 µm bar left −295 nS at ff 125 °C 1.62 V and 2.67 µA (run outside the repository). `cin`, three plates behind Rin at `in`, sets the open-pin resonance and its loss (findings C1 and L3).
+     - `make sizing` (Rz section, which fails if the drawn bar is shorter than the model's, and the open-pin table on the extracted `ota` and `bias`, least 329 nS against 50 nS at sf 125 °C 1.62 V and 1 µA); `open_pin`; `tests/test_loop.py`; `load_stability` (at most 0.039) and the `q` row at the highest `ibias` on the schematic.
    * - R14
      - ngspice applies only the constant part of the drift of `res_xhigh_po`.
      - medium
@@ -158,13 +158,13 @@ The gyrator schematic departed from the plan in four ways: a second reference bu
    * - C1
      - With `in` open the block oscillated at ff_hot and 1 µA (kick 11.6 times larger after 100 µs with the 2.2 µm Rz), and with the 2.7 µm Rz it still oscillated at ff 125 °C 1.62 V and 1 µA once every bar carried the kit's full drift (Re Yin −80 nS at the 1.06 MHz open-pin resonance, kick 3.16).
      - high
-     - Four plates at `in` (1.25 pF) move the open-pin resonance down to 0.65 MHz at ff_hot and 1 µA, where the loss is positive. With every bar at its full drift the least loss at the open-pin resonance is then 360 nS (ff 125 °C 1.62 V, 1 µA) over the lock corners and four crossings.
-     - `make sizing`, open-pin table: a run of the schematic per lock corner, per crossing of supply or passives and per `ibias` end, with every bar replaced by a plain resistor of its full-drift value; fails below 50 nS. `load_stability` on the schematic at the lock corners. `tests/test_loop.py` for the resonance reading and the limit.
+     - `cin` at `in` lowers the open-pin resonance. Four plates held the schematic transconductors; on the extracted ones `cin` is three plates behind Rin, which puts loss at the resonance (L3). The least loss at the open-pin resonance is 329 nS over the lock corners and six crossings (sf 125 °C 1.62 V, 1 µA, every bar drifting).
+     - `make sizing`, open-pin table: the schematic with the extracted `ota` and `bias` per lock corner, per crossing and per `ibias` end, with flat bars and with a resistor across every bar that restores its whole drift; fails below 50 nS. The own row `open_pin`. `load_stability` on the schematic at the lock corners. `tests/test_loop.py` and `tests/test_openpin.py` for the resonance reading and the limit.
    * - C2
      - The Rz rule assumed 1.5 pF of wiring at `in` and a reference lag taken from Gm_b at 100 kHz. The buffer impedance rises to 24 kΩ at 1 MHz, so the model put the first negative loss at twice the frequency the schematic showed.
      - high
-     - The wiring allowance is gone, and `cin` is counted as part of the block. The model's Rz (1.9 µm with `cin`) is kept as a lower bound only; the drawn 2.7 µm bar is set by the open-pin runs of C1.
-     - `make sizing`: the model's open-pin resonance against the schematic's at tt and 1 µA, within 20 % (651 kHz against 695 kHz), and the open-pin table.
+     - The wiring allowance is gone, and `cin` is counted as part of the block. The model's Rz (2.0 µm with `cin` as drawn, loop without Rin) is kept as a lower bound only; the drawn 2.7 µm bar is set by the open-pin runs of C1.
+     - `make sizing`: the model's open-pin resonance against the run with the extracted `ota` and `bias` at tt and 1 µA, within 20 % (719 kHz against 761 kHz), and the open-pin table.
    * - C3
      - The secant search of the `zin` bench found false roots with a 3.6 mV offset planted in OTA1's reference: `c` 491 mV from `vcm` with Q 21.9 printed, or a source driven to −172 V.
      - medium
@@ -287,7 +287,7 @@ Cases that held in the reviewer's runs:
 Review of the layout and runtime plan (L1 to L8)
 ------------------------------------------------
 
-The plan for the whole-block layout and the runtime budget was read by one reviewer who had no part in it, and L3 came from a run that placed the extracted `ota` and `bias` in the schematic gyrator. The runtime repair took L1, L2, L4 and L6. The others belong to the step that sizes the loop on the extracted transconductor (L3, L5) and to the top cell (L7, L8), and stay open until then.
+The plan for the whole-block layout and the runtime budget was read by one reviewer who had no part in it, and L3 came from a run that placed the extracted `ota` and `bias` in the schematic gyrator. The runtime repair took L1, L2, L4 and L6. L3 and L5 are answered by the `open_pin` row on the extracted transconductors. L7 and L8 belong to the top cell and stay open until then.
 
 .. list-table::
    :header-rows: 1
@@ -311,8 +311,8 @@ The plan for the whole-block layout and the runtime budget was read by one revie
    * - L3
      - The extracted `ota` cuts the open pin's margin (first negative Re(Zin) over the self-resonance, 1.2 to 1.4 at ff_hot against 1.5), and no row measures it.
      - high
-     - Open: the loop is sized on the extracted transconductor in the next step.
-     - Open.
+     - The own row `open_pin` runs the gyrator schematic with the sign-off's extraction of `ota` and `bias` and holds the conductance of `in` at its open-pin resonance above zero, with flat and with drifting bars, at both `ibias` ends. It replaces the ratio of 1.5, because the sign of that conductance decides whether the pin rings down. `cin` now sits behind Rin (one 9.8 µm bar, 72 kΩ), which puts loss at the resonance and almost none at 100 kHz (doc/gyrator.rst, section Open pin).
+     - `open_pin` at the lock corners (`make signoff-gyrator`); the open-pin table of `make sizing` on the extracted cells at the lock corners and six crossings, which fails below 50 nS; the grid of 540 points in doc/gyrator.rst (least +222.7 nS); `tests/test_openpin.py`.
    * - L4
      - The runtime table could not hold for 2 cores and left nothing for the extracted block.
      - high
@@ -321,8 +321,8 @@ The plan for the whole-block layout and the runtime budget was read by one revie
    * - L5
      - The open-pin margin row cannot fail on the schematic.
      - medium
-     - Open: the row comes with the extracted loop and the top cell.
-     - Open.
+     - The row `open_pin` places the extracted `ota` and `bias` in the schematic, so it can fail before the top cell exists. It failed at ff_hot (−46.3 nS, 1 µA, every bar drifting) before Rin was added.
+     - `open_pin`; the row after extraction of the whole block comes with the top cell.
    * - L6
      - The agreement table of the runtime repair had no bound for `kick_left`, `swing_mv` or the DC-range currents, and a transient in counts of C·RD would move the `load` row's window.
      - medium
@@ -339,3 +339,21 @@ The plan for the whole-block layout and the runtime budget was read by one revie
      - Open: it belongs to the top cell.
      - Open.
 
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - O1
+     - With the extracted `ota` and `bias` and the bars' whole drift, the open pin oscillated at ff_hot and 1 µA (−46.3 nS) and at 47 of 540 grid points.
+     - high
+     - Rin, 72 kΩ, behind three `cin` plates.
+     - `open_pin`; grid least +222.7 nS.

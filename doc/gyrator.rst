@@ -3,7 +3,7 @@ Gyrator at schematic level
 
 The block is two `ota` cells and one capacitor. OTA1 senses `in` against its own reference `vcm1` and charges C at `c`. OTA2 senses `c` against `vcm` and returns its current to `in`. The terminal then sees Zin = ±s·C/(gm1·gm2), as in the thesis (Design and Implementation of Immittance Circuits Using Active Building Blocks, sections 4.1 and 4.3). Four nfet_01v8_lvt switches swap the inputs of OTA1, so `mode` changes the sign of L and nothing else. The `bias` cell sets gm1 and gm2 together from `ibias`.
 
-C sits behind the series resistor Rz, which cancels the lag of the two OTAs above 100 kHz. RD sets the loss as a ratio of passives and returns its current to `vrd`, which only its own buffer drives. A small capacitor `cin` at `in` keeps the resonance of L with the open pin low enough that the loss there stays positive. Every figure below comes from `make signoff-gyrator` (the sign-off on the schematic at the five lock corners) or from `make sizing`, whose whole output is kept in `doc/sizing_report.txt`.
+C sits behind the series resistor Rz, which cancels the lag of the two OTAs above 100 kHz. RD sets the loss as a ratio of passives and returns its current to `vrd`, which only its own buffer drives. A small capacitor `cin` sits at `in` behind the resistor Rin, which puts loss at the resonance of L with the open pin, so the open pin rings down, and adds almost none at 100 kHz. Every figure below comes from `make signoff-gyrator` (the sign-off on the schematic at the five lock corners) or from `make sizing`, whose whole output is kept in `doc/sizing_report.txt`.
 
 Ports
 -----
@@ -24,7 +24,7 @@ Ports
    * - `vdd`, `vss`
      - 1.8 V and ground
 
-The inner nets `c`, `cz` (between Rz and C), `vrd` and `vcm1` are reachable from a bench as `xdut.c` and so on.
+The inner nets `c`, `cz` (between Rz and C), `cinz` (between Rin and `cin`), `vrd` and `vcm1` are reachable from a bench as `xdut.c` and so on.
 
 Cells and passives
 ------------------
@@ -45,8 +45,11 @@ Cells and passives
      - 8 bars of 0.35 × 69.5 µm from `c` to `vrd`
      - 4.10 MΩ
    * - `cin`
-     - 4 plates of 12.35 × 12.35 µm from `in` to `vss`
-     - 1.25 pF
+     - 3 plates of 12.35 × 12.35 µm from `cinz` to `vss`
+     - 0.94 pF
+   * - Rin
+     - one res_xhigh_po bar, 0.35 × 9.8 µm, from `in` to `cinz`
+     - 71.7 kΩ
    * - divider
      - 16 over 9 bars of 0.35 × 9.8 µm
      - 0.36·VDD, about 1 µA
@@ -69,7 +72,84 @@ The reference buffers are two-stage Miller amplifiers in unity gain, biased from
 
 The second buffer first served OTA2. `c` then settled on the second reference, which differs from `vcm` by the offset between two buffers, and a 30-seed run at tt and 1 µA of the schematic of commit 33203a6 put `c` − `vcm` at σ = 8.2 mV (from −18.0 to +14.8 mV), against the ±10 mV of `mode_return`. OTA2 now takes `vcm` and OTA1 takes `vcm1` through its switches, so `c` follows `vcm` within OTA2's own offset and only the DC level of `in` carries the offset between the buffers.
 
-Rz and `cin` were set in two steps. The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 1.9 µm with `cin`. It carries the reference lag at 100 kHz only, while the buffer impedance keeps rising to about 1 MHz, so it is a lower bound. The drawn 2.7 µm bar and `cin` come from runs of the schematic in which every bar is a plain resistor at its full-drift value, at the lock corners and at four crossings of supply or passives: the least loss at the open-pin resonance is 360 nS (ff 125 °C 1.62 V, 1 µA). Without `cin` that case oscillated, and the `load` bench had already caught a 2.2 µm bar sized with a wiring allowance at `in`, which oscillated at ff_hot and 1 µA (11.6 times the kick after 100 µs).
+Open pin
+--------
+
+With `in` open, L resonates with what `in` carries of its own, at 0.56 MHz to 0.96 MHz at 1 µA and 1.7 MHz to 4.5 MHz at 2.67 µA over the grid below. The pin rings down when the conductance of `in` at that resonance is positive. Rz sets most of it: its lead, ω²·C²·Rz at `c`, cancels the lag of the two OTAs, ω²·C·(τ1 + τ2). The loop model of the sizing gives the shortest Rz whose first negative loss lies 1.5 times above the open-pin resonance, 2.0 µm with `cin` as drawn, and the drawn 2.7 µm bar is longer than that. The model carries the reference lag at 100 kHz only, so it is a lower bound.
+
+On the extracted `ota` and `bias` that margin is gone at two kinds of crossing. Before Rin was added, 47 of the 540 points of the grid below were at or below zero.
+
+- At 1 µA, 125 °C and low passives, Rz falls by about 20 % with the kit's drift while the extracted `ota` lags more than its schematic. At ff_hot the conductance read −46.3 nS with every bar drifting and +210 nS with the simulator's flat bars, and a 10 ns kick of 1 µA grew 6.77 times in 180 µs.
+- At 2.67 µA, 1.62 V and low passives the resonance lies near 2 MHz, where the output impedance of the reference buffers is largest. The reference gates couple the swing of their tails into `vcm` and `vcm1`, and the buffers turn it into negative loss. The least point, sf at 125 °C with flat bars, read −2401 nS, and +6186 nS with ideal sources in place of both buffers.
+
+A longer Rz covers the first kind but not the second. A 4.5 µm bar still left −453 nS at that sf point, while Q at 100 kHz fell from 8.33 to 5.91 at ss, −40 °C, 1.62 V and 2.67 µA with high passives, because Rz then over-compensates where the lag is least. A buffer with twice the first-stage current moved its peak closer to the resonance and made the sf point worse (−2510 nS).
+
+Rin in series with `cin` adds ω²·Cin²·Rin/(1 + (ω·Cin·Rin)²) to the conductance of `in`. By hand at tt that is 25 nS at 100 kHz, 1.06 µS at 0.68 MHz and 5.8 µS at 2 MHz, so it damps both resonances and barely touches the rows at 100 kHz. The bar's loss at 100 kHz lowers Q in positive mode and raises it in negative mode, which widens `q_modes`. With four plates the same bar raised `q_modes` to 1.077 at ss_cold, so one plate was taken off, which lowers the share of L that `cin` adds in one mode and takes in the other. The variants and their figures come from runs of the `openpin` deck on copies of the schematic outside the repository.
+
+With three plates behind one 9.8 µm bar the least conductance over the grid is +222.7 nS, at fs, 125 °C, 1.62 V, low passives, 1 µA and every bar drifting. The same kick at ff_hot and 1 µA then leaves nothing measurable after 180 µs. The grid is every process crossed with low, nominal and high passives, 1.62 V, 1.8 V and 1.98 V, and −40 °C, 27 °C and 125 °C, at both `ibias` ends with flat and with drifting bars:
+
+.. code-block:: sh
+
+   signoff sim signoff/openpin_grid.toml openpin -j 8 --out build/openpin_grid \
+       --corner tt_low,tt_nominal,tt_high,ss_low,ss_nominal,ss_high,ff_low,ff_nominal,ff_high,sf_low,sf_nominal,sf_high,fs_low,fs_nominal,fs_high \
+       --at temp=-40,27,125 --at vdd=1.62,1.8,1.98
+   python3 benches/openpin_grid.py
+
+The least conductance of each passive level and temperature, over the five processes, the three supplies, both `ibias` ends and both bar models, from that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - passives
+     - temperature
+     - least conductance
+     - where
+     - resonance
+   * - low
+     - −40 °C
+     - 1814 nS
+     - ss, 1.62 V, 1 µA, flat
+     - 0.889 MHz
+   * - low
+     - 27 °C
+     - 1283 nS
+     - ss, 1.62 V, 1 µA, drifting
+     - 0.813 MHz
+   * - low
+     - 125 °C
+     - 222.7 nS
+     - fs, 1.62 V, 1 µA, drifting
+     - 0.654 MHz
+   * - nominal
+     - −40 °C
+     - 2699 nS
+     - ss, 1.62 V, 1 µA, flat
+     - 0.831 MHz
+   * - nominal
+     - 27 °C
+     - 2068 nS
+     - ss, 1.62 V, 1 µA, drifting
+     - 0.759 MHz
+   * - nominal
+     - 125 °C
+     - 707.0 nS
+     - fs, 1.62 V, 1 µA, drifting
+     - 0.603 MHz
+   * - high
+     - −40 °C
+     - 3636 nS
+     - ss, 1.62 V, 1 µA, flat
+     - 0.786 MHz
+   * - high
+     - 27 °C
+     - 2882 nS
+     - ss, 1.62 V, 1 µA, drifting
+     - 0.714 MHz
+   * - high
+     - 125 °C
+     - 1188 nS
+     - fs, 1.62 V, 1 µA, drifting
+     - 0.558 MHz
 
 Benches
 -------
@@ -80,6 +160,7 @@ The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py`
 - `zin_tc` is the same with a conductance across RD of each block that restores the drift ngspice leaves out. With ngspice-45 the body of a kit res_xhigh_po bar gets no drift at all (512.4 kΩ at −40, 27 and 125 °C for a 69.5 µm bar), so the correction restores the kit's whole coefficient, tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C. A replica of RD in the deck gives its simulated value.
 - `load` kicks `in` in positive mode with a 50 ns current pulse of about 1 mV, with `in` open, with 10 pF and with 100 pF, at both `ibias` ends, and prints the peak-to-peak of `in` from 100 to 120 µs after the kick over that of the first 20 µs. Each load is a block in an ngspice run of its own (`benches/load_bench.py` runs the decks `load_open`, `load_c10p` and `load_c100p`), and its largest time step is 20 ns times the square root of the capacitance on `in` over the pin's own 2 pF, so each run keeps about 50 points in a period of its ringing. Trapezoidal integration keeps numerical damping out.
 - `modes` runs four blocks at each `ibias` end, each in an ngspice run of its own (`benches/modes_bench.py` runs the decks `modes_pos_half`, `modes_neg_half`, `modes_neg_double` and `modes_servo` and judges their traces). Three are driven from a stiff source through a source resistor of Rs/2 (positive and negative mode) and 2·Rs (negative mode), with Rs read from Zin at 100 Hz after the DC search of `zin`. The resistors stay at 1 mΩ through the search and the ac run, because ngspice takes the switch that shorts them until the tran as open in an ac run. A step of the source that moves `c` by about 40 mV lasts 150 µs, more than five times C·RD, and `c` is read 250 µs after it ends. The fourth block runs + → − → + on the servoed drive of the datasheet, from the DC point that positive mode sets behind 1 TΩ, and at the end of the last positive phase its servo is frozen and `in` is switched to a 1 µF coupling capacitor on the frozen level. It prints `return_mv` (`c` − `vcm` 200 µs later), `held_mv` (`c` − `vcm` at the end of the negative phase) and `servo_mv` (the DC correction of the negative phase).
+- `openpin` (`benches/openpin_bench.py`) places the sign-off's extraction of `ota` and `bias` in the gyrator schematic. It runs `signoff extract` into its own run folder, so corners running side by side never share a file. `in` is held in positive mode only in ac, through 1 µF, and its admittance is swept from 100 kHz to 30 MHz at 100 points a decade at both `ibias` ends, once with the simulator's flat bar bodies and once with a resistor across every res_xhigh_po bar that restores the kit's whole coefficient (tc1 = −1.47e-3 − 5e-7·Rsheet and tc2 = 2.7e-6 from 25 °C). The bench prints the conductance where the admittance first turns capacitive (`conductance_ns`) and that frequency (`resonance_mhz`). Each operating point starts from node sets at `vcm` with source stepping, because gmin stepping ended some points of the grid in a latched state with `in` and `c` beyond the rails. A point whose `in` lies more than 30 mV from `vcm1`, or `c` from `vcm`, ends the run without a figure.
 - `dcpoint` is a single op in positive mode at each `ibias` end, for runs with mismatch, and prints `c` − `vcm`, `in` − `vcm` and `vcm1` − `vcm`. Negative mode is left out, because its search takes a transient and two ops a sample. No row reads it, so only `signoff sim` runs it.
 - `dcrange` drives positive mode as `zin` does and adds a DC current source into `in`. At each `ibias` end it searches, from zero to half of `ibias`, for the current into `in` and separately for the current out of `in` at which L at 100 kHz has moved by 1 %, and prints `dc_in_ua` and `dc_out_ua`. Each step takes the root of a quadratic in the current through zero and the last two points, of either sign, because past the 1 % point L can turn over (at tt, 0.5 µA into `in` leaves it negative). Bisection takes over where that root leaves the bracket or its step is more than half the step before the last. A search ends once |L/L0 − 1| is within 1e-4 of 1 %, or at the width of 12 bisections; at every lock corner that takes 4 ac runs a sense, the one at the end of the bracket included. A bracket that does not hold the 1 % point, or a search that has not ended after 12 steps, prints a line without a figure.
 - `swing` drives positive mode through the same 1 µF with a 100 kHz cosine. L is taken from the fundamentals of v(in) and of the current into `in` over three periods after 30 µs. A transient at 0.25 mV gives the reference, one at 2 mV a first point, and each further amplitude is the one that the power law through the last two points (the square law after the first) puts 3 % past 1 % on the side not yet bracketed, at most 4 times the last and within 0.35 to 22.6 mV. `swing_mv` is the amplitude of v(in) at which L has moved by 1 %, interpolated log-log between the closest points either side. That takes 3 transients at every lock corner; a search that has not bracketed 1 % after 8, or that needs an amplitude outside the range, prints a line without a figure. A pulse in series with the drive cancels the cosine in the operating point, because the coupling capacitor would otherwise keep the peak as an offset, which the inductor turns into a DC current that saturates OTA2.
@@ -88,7 +169,7 @@ The decks are written by `benches/gyrator_decks.py` and `benches/range_decks.py`
 Results on the schematic
 ------------------------
 
-Every locked and own row of the gyrator holds at every corner on the schematic (`make signoff-gyrator`). The rows after extraction wait for the layout and stay in `signoff/pending`.
+Every locked and own row of the gyrator holds at every corner on the schematic (`make signoff-gyrator`), `open_pin` with the extracted `ota` and `bias` in it. The rows after extraction of the whole block wait for the layout and stay in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1
@@ -100,14 +181,14 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - margin
    * - `tuning_range`
      - at least 4
-     - 6.10
+     - 6.12
      - sf
-     - 2.10
+     - 2.12
    * - `q`
      - at least 5
-     - 7.77
+     - 7.76
      - ff_hot
-     - 2.77
+     - 2.76
    * - `phase_positive`
      - 80° to 100°
      - 82.66°
@@ -115,9 +196,9 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - 2.66°
    * - `phase_negative`
      - −100° to −80°
-     - −97.27°
+     - −97.28°
      - ff_hot
-     - 2.73°
+     - 2.72°
    * - `current`
      - at most 60 µA
      - 51.47 µA
@@ -135,9 +216,9 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - 1.34°
    * - `phase_negative_tc`
      - −100° to −80°
-     - −98.58°
+     - −98.59°
      - ff_hot
-     - 1.42°
+     - 1.41°
    * - `load_stability`
      - at most 0.5
      - 0.039
@@ -145,14 +226,14 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - 0.46
    * - `q_modes` (own)
      - 0.9 to 1.1
-     - 1.055
-     - ff_hot
-     - 0.045
+     - 1.057
+     - ss_cold
+     - 0.043
    * - `zin_settled` (own)
      - ±2 mV
-     - 0.18 mV
-     - ss_cold
-     - 1.82 mV
+     - 0.14 mV
+     - ff_hot
+     - 1.86 mV
    * - `mode_stability`
      - 1
      - 1
@@ -170,19 +251,24 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - 8.75 mV
    * - `dc_range_in` (own)
      - at least 0.06 µA
-     - 0.0710 µA
+     - 0.0712 µA
      - ff_hot
      - 0.011 µA
    * - `dc_range_out` (own)
      - at least 0.2 µA
-     - 0.226 µA
+     - 0.227 µA
      - ss_cold
-     - 0.026 µA
+     - 0.027 µA
    * - `swing` (own)
      - at least 2 mV
      - 2.16 mV
      - ss_cold
      - 0.16 mV
+   * - `open_pin` (own)
+     - above 0 nS
+     - 480.8 nS
+     - ff_hot
+     - 480.8 nS
 
 The rows with the drift restored hold the least margin, at ff_hot and the highest `ibias`, where the over-compensation by Rz costs the most Q.
 
@@ -208,10 +294,11 @@ The sizing computes Zin from the thesis's non-ideal admittance (equations 4.12 a
 Known weaknesses
 ----------------
 
-- The `load` bench sees the simulator's flat resistor bodies, so Rz and RD do not drift in it. The open-pin runs of the sizing cover the full drift, in the frequency domain only.
+- The `load` bench sees the simulator's flat resistor bodies and the schematic `ota` and `bias`. The `open_pin` row and the open-pin runs of the sizing cover the extracted transconductors and the whole drift, in the frequency domain only.
+- Besides its working point the block has a latched DC state in positive mode. At tt, 125 °C and 1.98 V with every bar drifting, an op of the schematic with the extracted `ota` and `bias` found `in` at 1.979 V and `c` at 0.15 V, and a transient started from there stayed at it for 2 ms. A transient with every node at 0 V and the supply on from the start ended with `in` at 8 mV and `c` at 0.17 V after 2 ms. With VDD ramped over 10 µs the schematic with its own `ota` and `bias` came up at its working point at tt, ss_cold and ff_hot, with bars flat. These runs were made outside the repository before Rin was added, which carries no DC. No bench covers recovery from an overload at `in`.
 - The block draws 51.5 µA at ff_hot and the highest `ibias`, against the plan's 48 µA target. At tt and 2.67 µA the sizing's sum of 45.35 µA (simulated 45.36 µA) splits into 24.37 µA for the two OTAs, 9.15 µA for `bias`, 6.34 µA for the two reference buffers, 1.36 µA for the `vrd` buffer, 0.45 µA for the buffer reference, 1.0 µA for the divider and 2.67 µA of `ibias`.
 - The area estimate of the sizing is 31 300 µm² before routing, above the stretch row of 30 000 µm².
-- `q_modes` reaches 1.055 at ff_hot and 1.082 at ff 125 °C 1.98 V with high passives, because `cin` adds to L in positive mode and takes from it in negative mode.
+- `q_modes` reaches 1.057 at ss_cold and 1.089 at ff 125 °C 1.98 V with high passives, because `cin` adds to L in positive mode and takes from it in negative mode, and the loss of Rin lowers Q in positive mode and raises it in negative mode.
 - `in` carries the offset between the two reference buffers (σ 8.3 mV over 300 samples at tt). The headroom table holds the OTA outputs at `vcm` and is not run with `in` displaced by it (review finding D6).
 - 71 nA of DC current into `in` at 1 µA moves L by 1 %, so the bandpass modulator must keep DC out of `in`.
 - Negative mode was run with mismatch only through offsets planted at OTA1. A sample of it needs the search transient and two ops, and no such run has been made.
