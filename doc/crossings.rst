@@ -258,4 +258,4 @@ With the transistor source at ss_cold, every judged figure stays within 0.2 % of
 Not run
 -------
 
-We did not run the `zin_tc` and `load` benches at the crossings, nor the transistor source at any corner other than ss_cold. No mismatch samples were run at the crossings. Every run is on the schematic, because the gyrator is not laid out yet.
+We did not run the `zin_tc` and `load` benches at the crossings, nor the transistor source at any corner other than ss_cold. The open pin at every crossing of process, supply, temperature and passives is the grid of the note Gyrator at schematic level, section Open pin. No mismatch samples were run at the crossings. Every run is on the schematic, because the gyrator is not laid out yet.

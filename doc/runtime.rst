@@ -225,6 +225,11 @@ The array part added five cells to the primitives sign-off with 17 own rows and 
 
 The primitives stage went from about 10 s to about 100 s of CPU, within the plan's 3 minutes for the primitives sign-off with the array cells and their rows. Its longest ngspice run took 0.2 s. A run of `signoff run signoff/primitives.toml` alone, timed with `/usr/bin/time` on 8 cores in a tree equal to f520857, took 94 s of user time, 8 s of system time and 27 s of wall time, 15 s of it in the two faults, each of which builds every layout again and runs `make check-layout`. The gyrator stages did not change: the gyrator netlist and benches are the same, and the spec's CPU time moved by 5 % between the two runs.
 
+The open-pin bench
+------------------
+
+The `openpin` bench added 20 figures at the five lock corners. Run alone with `signoff sim signoff/gyrator.toml openpin -j 1`, timed with `/usr/bin/time` on this machine, it took 76 s of user and 5 s of system time, the five extractions of `ota` and `bias` included. Each corner runs two ngspice runs, and the longest, ss_cold with drifting bars, took 5.4 s of CPU. The open-pin table of `make sizing` now runs 22 such runs on the extracted cells in place of 18 on the schematic. A fresh clone of 78de1d8 on all 8 cores, `CI=true` and an empty HOME, ran `.ci/run` to exit 0 in 12 min 35 s with 665 tests passed, the gyrator sign-off `SIGNOFF OPEN` with `faults` 4 of 4 and the same `values.csv` as the working tree. Other simulations shared the machine during that run, and no shared folder lay beside the clone, so `lock` was not applicable there.
+
 Agreement
 ---------
 

@@ -148,13 +148,21 @@ def test_stand_in_conductance_and_resonance_match_the_hand_figures(tmp_path, con
 
 
 @pytest.mark.simulation
-def test_an_operating_point_away_from_vcm_ends_the_run(tmp_path):
+@pytest.mark.parametrize("node, away, ends", [("in", 0.029, False), ("in", 0.031, True), ("in", -0.031, True), ("c", 0.031, True)])
+def test_an_operating_point_past_the_bracket_ends_the_run(tmp_path, node, away, ends):
     netlist = tmp_path / "stand_in.spice"
     text = STAND_IN.format(inductance=30e-3, series=1e3, capacitance=2e-12, shunt=1e6)
-    netlist.write_text(text.replace("r1 mid vcm1", "vaway away vcm1 0.1\nr1 mid away"))
+    if node == "in":
+        text = text.replace("r1 mid vcm1", f"vaway away vcm1 {away}\nr1 mid away")
+    else:
+        text = text.replace("ec c vss vcm vss 1", f"ec c away vcm vss 1\nvaway away vss {away}")
+    netlist.write_text(text)
     deck = openpin.deck("stand-in one-port away from vcm", corner_header("tt", 27.0, 1.8), netlist, (1e-6,))
-    with pytest.raises(SizingError, match="operating point at"):
-        openpin.simulate(tmp_path, deck, (1e-6,))
+    if ends:
+        with pytest.raises(SizingError, match="operating point at"):
+            openpin.simulate(tmp_path, deck, (1e-6,))
+    else:
+        assert len(openpin.simulate(tmp_path, deck, (1e-6,))) == 1
 
 
 def test_extraction_of_a_cell_that_is_not_there_fails(tmp_path):
