@@ -144,7 +144,7 @@ Review of the revision after the first cells (R13 to R16)
 Review of the gyrator schematic (C1 to C5)
 ------------------------------------------
 
-The gyrator schematic departed from the plan in four ways: a second reference buffer for OTA2, two-stage buffers on a fixed reference of their own, Rz sized in code, and a `zin_tc` correction of the whole drift of the resistor bodies. One reviewer who had no part in it checked it against the requirements and the plan, with about 140 one-thread ngspice runs of copies of the schematic, some with every res_xhigh_po body scaled by the kit's full coefficient. The reviewer ran no sign-off, no Monte Carlo of the offset rows and no negative-mode stability case. The review started on the schematic with a 2.2 µm Rz, which the sign-off had already failed in `load_stability`.
+The gyrator schematic departed from the plan in four ways: a second reference buffer for OTA2, two-stage buffers on a fixed reference of their own, Rz sized in code, and a `zin_tc` correction that restores the whole drift of RD alone. One reviewer who had no part in it checked it against the requirements and the plan, with about 140 one-thread ngspice runs of copies of the schematic, some with every res_xhigh_po body scaled by the kit's full coefficient. The reviewer ran no sign-off, no Monte Carlo of the offset rows and no negative-mode stability case. The review started on the schematic with a 2.2 µm Rz, which the sign-off had already failed in `load_stability`.
 
 .. list-table::
    :header-rows: 1

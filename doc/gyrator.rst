@@ -270,7 +270,7 @@ Every locked and own row of the gyrator holds at every corner on the schematic (
      - ff_hot
      - 480.8 nS
 
-The rows with the drift restored hold the least margin, at ff_hot and the highest `ibias`, where the over-compensation by Rz costs the most Q.
+The `zin_tc` rows, which restore the drift of RD alone, hold the least margin, at ff_hot and the highest `ibias`, where the over-compensation by Rz costs the most Q.
 
 Mode changes
 ------------
