@@ -86,13 +86,12 @@ A longer Rz covers the first kind but not the second. A 4.5 µm bar still left �
 
 Rin in series with `cin` adds ω²·Cin²·Rin/(1 + (ω·Cin·Rin)²) to the conductance of `in`. By hand at tt that is 25 nS at 100 kHz, 1.06 µS at 0.68 MHz and 5.8 µS at 2 MHz, so it damps both resonances and barely touches the rows at 100 kHz. The bar's loss at 100 kHz lowers Q in positive mode and raises it in negative mode, which widens `q_modes`. With four plates the same bar raised `q_modes` to 1.077 at ss_cold, so one plate was taken off, which lowers the share of L that `cin` adds in one mode and takes in the other. The variants and their figures come from runs of the `openpin` deck on copies of the schematic outside the repository.
 
-With three plates behind one 9.8 µm bar the least conductance over the grid is +222.7 nS, at fs, 125 °C, 1.62 V, low passives, 1 µA and every bar drifting. The same kick at ff_hot and 1 µA then leaves nothing measurable after 180 µs. The grid is every process crossed with low, nominal and high passives, 1.62 V, 1.8 V and 1.98 V, and −40 °C, 27 °C and 125 °C, at both `ibias` ends with flat and with drifting bars:
+With three plates behind one 9.8 µm bar the least conductance over the grid is +222.7 nS, at fs, 125 °C, 1.62 V, low passives, 1 µA and every bar drifting. The same kick at ff_hot and 1 µA then leaves nothing measurable after 180 µs. The grid, whose configuration `benches/openpin_grid.py --config` writes, is every process crossed with low, nominal and high passives, 1.62 V, 1.8 V and 1.98 V, and −40 °C, 27 °C and 125 °C, at both `ibias` ends with flat and with drifting bars:
 
 .. code-block:: sh
 
    signoff sim signoff/openpin_grid.toml openpin -j 8 --out build/openpin_grid \
-       --corner tt_low,tt_nominal,tt_high,ss_low,ss_nominal,ss_high,ff_low,ff_nominal,ff_high,sf_low,sf_nominal,sf_high,fs_low,fs_nominal,fs_high \
-       --at temp=-40,27,125 --at vdd=1.62,1.8,1.98
+       --corner $(python3 benches/openpin_grid.py --corners) --at temp=-40,27,125 --at vdd=1.62,1.8,1.98
    python3 benches/openpin_grid.py
 
 The least conductance of each passive level and temperature, over the five processes, the three supplies, both `ibias` ends and both bar models, from that run:

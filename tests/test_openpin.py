@@ -209,3 +209,8 @@ def test_grid_log_refuses_garbled_short_and_misplaced_input(tmp_path):
         openpin_grid.read_grid(tmp_path)
     (run / "command.log").write_text(log(FOUR))
     assert len(openpin_grid.read_grid(tmp_path)) == 4
+
+
+def test_grid_configuration_is_the_generators_output():
+    assert (ROOT / "signoff" / "openpin_grid.toml").read_text() == openpin_grid.config()
+    assert len(openpin_grid.corner_names()) == 15

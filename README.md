@@ -23,7 +23,7 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 | `jerboa/` | design rules (`tech.py`), the array specifications and their centroid patterns (`arrays.py`), klayout.db primitives (`layout/`), Hdl21 generators (`hdl/`), own layout checks (`checks/`) |
 | `blocks/gyrator/` | device tables, sizing, netlist and layout generators of the gyrator cells (`passive_layout.py` draws the passive cells) |
 | `netlists/` | committed copies of the generated block netlists, compared with fresh ones by the sign-off |
-| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `dcpoint.sp` and the decks of `load` (`load_*.sp`) and `modes` (`modes_*.sp`) are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `load_bench.py` and `modes_bench.py` are the commands of those two benches, which run one block per ngspice run through `subruns.py`; `openpin_bench.py` runs the open pin on the sign-off's extracted `ota` and `bias`, and `openpin_grid.py` tables it over the grid of `signoff/openpin_grid.toml` |
+| `benches/` | ngspice decks of the specification; `zin.sp`, `zin_tc.sp`, `dcpoint.sp` and the decks of `load` (`load_*.sp`) and `modes` (`modes_*.sp`) are written by `gyrator_decks.py`, and `zin_source.sp` by `crossing_decks.py`; `load_bench.py` and `modes_bench.py` are the commands of those two benches, which run one block per ngspice run through `subruns.py`; `openpin_bench.py` runs the open pin on the sign-off's extracted `ota` and `bias`, and `openpin_grid.py` writes `signoff/openpin_grid.toml` and tables the bench over its grid |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings.toml` adds the crossing corners and `openpin_grid.toml` every process at each passive level; both are run only through `signoff sim`, never by `make` |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | interpreter choice for the virtual environments, the row-by-row comparison of two sign-offs and the CPU time by stage from process accounting |
