@@ -12,9 +12,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from blocks.gyrator.sizing import openpin  # noqa: E402
+from blocks.gyrator.sizing.config import IBIAS  # noqa: E402
 from blocks.gyrator.sizing.errors import SizingError  # noqa: E402
 
-IBIAS_ENDS = (1e-6, 2.67e-6)
 LEVELS = {"typ": "nominal", "low": "low", "high": "high"}
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES", "SIGNOFF_TEMP")
 
@@ -25,23 +25,18 @@ def level(name):
     return LEVELS[name]
 
 
-def measure(folder, header, schematic, res, temp, cells, ibias=IBIAS_ENDS):
+def measure(folder, header, schematic, res, temp, cells, ibias=IBIAS):
     """{bars: [(frequency, conductance) at each ibias point]} with flat and with drifting bodies."""
-    folder = Path(folder)
     text = openpin.placed(schematic, cells)
     results = {}
     for bars in openpin.BARS:
-        place = folder / bars
-        place.mkdir(parents=True, exist_ok=True)
-        netlist = place / "gyrator_open.spice"
-        netlist.write_text(text if bars == "flat" else openpin.drifted(text, res, temp))
         title = f"gyrator with in open on the extracted ota and bias, {bars} res_xhigh_po bodies"
-        deck = openpin.deck(title, [f".include {Path(header).resolve()}"], netlist.resolve(), ibias)
-        results[bars] = [(frequency, conductance) for frequency, conductance, _ in openpin.simulate(place, deck, ibias)]
+        found = openpin.one_bar_model(Path(folder) / bars, text, bars, res, temp, [f".include {Path(header).resolve()}"], title, ibias)
+        results[bars] = [(frequency, conductance) for frequency, conductance, _ in found]
     return results
 
 
-def report(results, ibias=IBIAS_ENDS):
+def report(results, ibias=IBIAS):
     lines = []
     for bars in openpin.BARS:
         if len(results[bars]) != len(ibias):

@@ -19,6 +19,7 @@ PLACE = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[-0-9.]+)_vdd_(?P<vdd>[0-9.
 EXPECTED = 4  # two bar models at two ibias ends
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("low", "nominal", "high")
+CROSSED = 9  # supplies times temperatures, given by --at
 
 
 class GridError(Exception):
@@ -65,11 +66,14 @@ def read_log(text, corner, temp, vdd):
     return points
 
 
-def read_grid(folder=FOLDER):
+def read_grid(folder=FOLDER, conditions=None):
+    """Every run of the grid; with conditions given, exactly that many runs must be there."""
     folder = Path(folder)
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:
         raise GridError(f"{folder}: no runs")
+    if conditions is not None and len(runs) != conditions:
+        raise GridError(f"{folder}: {len(runs)} runs, {conditions} expected")
     points = []
     for run in runs:
         place = PLACE.match(run.name)
@@ -132,7 +136,8 @@ def main(argv):
         print(",".join(corner_names()))
         return 0
     try:
-        print("\n".join(table(read_grid(argv[1] if len(argv) > 1 else FOLDER))))
+        folder = argv[1] if len(argv) > 1 else FOLDER
+        print("\n".join(table(read_grid(folder, len(corner_names()) * CROSSED))))
     except GridError as error:
         print(f"openpin_grid: {error}", file=sys.stderr)
         return 1

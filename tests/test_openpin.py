@@ -104,6 +104,18 @@ def test_report_prints_each_bar_model_at_each_ibias_end_in_order():
         openpin_bench.report({"flat": results["flat"], "drift": results["drift"][:1]})
 
 
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in openpin_bench.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert openpin_bench.main() == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_an_unknown_bar_model_is_refused(tmp_path):
+    with pytest.raises(SizingError):
+        openpin.one_bar_model(tmp_path, SCHEMATIC, "warm", "low", 125.0, [], "title")
+
+
 def test_resistor_levels_of_the_sign_off():
     assert openpin_bench.level("typ") == "nominal"
     assert openpin_bench.level("low") == "low"
@@ -209,6 +221,9 @@ def test_grid_log_refuses_garbled_short_and_misplaced_input(tmp_path):
         openpin_grid.read_grid(tmp_path)
     (run / "command.log").write_text(log(FOUR))
     assert len(openpin_grid.read_grid(tmp_path)) == 4
+    assert len(openpin_grid.read_grid(tmp_path, conditions=1)) == 4
+    with pytest.raises(openpin_grid.GridError):
+        openpin_grid.read_grid(tmp_path, conditions=2)
 
 
 def test_grid_configuration_is_the_generators_output():

@@ -273,6 +273,17 @@ def simulate(folder, text, ibias, peaking=False):
     return results
 
 
+def one_bar_model(place, text, bars, res, temp, header, title, ibias=IBIAS, peaking=False):
+    """The netlist text with flat or drifting bars written to place and simulated there."""
+    if bars not in BARS:
+        raise SizingError(f"bar model {bars!r} is not one of {BARS}")
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    netlist = place / "gyrator_open.spice"
+    netlist.write_text(text if bars == "flat" else drifted(text, res, temp))
+    return simulate(place, deck(title, header, netlist.resolve(), ibias, peaking=peaking), ibias, peaking=peaking)
+
+
 def run(conditions, netlists=NETLISTS, build=BUILD, ibias=IBIAS, workers=WORKERS):
     """Every condition with flat and with drifting bars, on the sign-off's extracted ota and bias."""
     source = Path(netlists) / "gyrator.spice"
@@ -283,13 +294,9 @@ def run(conditions, netlists=NETLISTS, build=BUILD, ibias=IBIAS, workers=WORKERS
 
     def one(job):
         condition, bars = job
-        place = folder / f"{condition.name}_{bars}"
-        place.mkdir(parents=True, exist_ok=True)
-        netlist = place / "gyrator_open.spice"
-        netlist.write_text(text if bars == "flat" else drifted(text, condition.res, condition.temp))
         header = corner_header(condition.process, condition.temp, condition.vdd, condition.res, condition.cap)
-        title = f"open pin at {condition.name}, {bars} bars"
-        found = simulate(place, deck(title, header, netlist.resolve(), ibias, peaking=True), ibias, peaking=True)
+        found = one_bar_model(folder / f"{condition.name}_{bars}", text, bars, condition.res, condition.temp, header,
+                              f"open pin at {condition.name}, {bars} bars", ibias, peaking=True)
         return [OpenPin(condition.name, current, frequency, conductance, gains, bars)
                 for current, (frequency, conductance, gains) in zip(ibias, found)]
 
